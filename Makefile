@@ -1,0 +1,32 @@
+# zaffre-rail: a SKY130 standard-cell library and the XOR leakage study.
+#   make        build every view, the Liberty files and the report
+#   make test   sign-off: the whole test suite
+SHELL := /bin/bash
+PY    := .venv/bin/python
+export PDK_ROOT ?= /opt/pdk
+JOBS  ?= $(shell nproc)
+
+.PHONY: all venv cells views drc lvs pex lib lef verilog datasheets block report test bench clean
+all: cells views lef lib verilog datasheets report
+
+venv: .venv/.done
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# Generated .mag views (committed)
+cells: venv
+	$(PY) -m zaffre.gen
+
+# GDS, LEF and extracted netlists in build/views/
+views: cells
+	$(PY) -m zaffre.flow.views
+
+include mk/*.mk
+
+test: venv
+	$(PY) -m pytest -n $(JOBS) -q tests
+
+clean:
+	rm -rf build

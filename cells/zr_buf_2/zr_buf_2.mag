@@ -1,0 +1,128 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 500 682 1126
+<< pwell >>
+rect 0 0 644 500
+<< ndiff >>
+rect 63 80 213 210
+rect 339 80 581 210
+<< pdiff >>
+rect 63 808 213 1008
+rect 339 808 581 1008
+<< poly >>
+rect 65 324 119 462
+rect 65 324 153 462
+rect 123 50 153 1038
+rect 341 324 395 462
+rect 341 324 521 462
+rect 399 50 429 1038
+rect 491 50 521 1038
+<< scnmos >>
+rect 123 80 153 210
+rect 399 80 429 210
+rect 491 80 521 210
+<< scpmos >>
+rect 123 808 153 1008
+rect 399 808 429 1008
+rect 491 808 521 1008
+<< ndiffc >>
+rect 75 92 109 126
+rect 75 164 109 198
+rect 167 92 201 126
+rect 167 164 201 198
+rect 351 92 385 126
+rect 351 164 385 198
+rect 443 92 477 126
+rect 443 164 477 198
+rect 535 92 569 126
+rect 535 164 569 198
+<< pdiffc >>
+rect 75 854 109 888
+rect 75 926 109 960
+rect 167 854 201 888
+rect 167 926 201 960
+rect 351 854 385 888
+rect 351 926 385 960
+rect 443 854 477 888
+rect 443 926 477 960
+rect 535 854 569 888
+rect 535 926 569 960
+<< polycont >>
+rect 75 340 109 374
+rect 75 412 109 446
+rect 351 340 385 374
+rect 351 412 385 446
+<< locali >>
+rect 0 -34 644 34
+rect 0 1054 644 1122
+rect 75 0 109 214
+rect 75 76 109 214
+rect 75 324 109 462
+rect 75 838 109 976
+rect 75 838 109 1088
+rect 167 76 201 214
+rect 167 76 201 976
+rect 167 376 385 410
+rect 167 838 201 976
+rect 351 0 385 214
+rect 351 76 385 214
+rect 351 324 385 462
+rect 351 838 385 976
+rect 351 838 385 1088
+rect 443 76 477 214
+rect 443 76 477 976
+rect 443 838 477 976
+rect 535 0 569 214
+rect 535 76 569 214
+rect 535 838 569 976
+rect 535 838 569 1088
+<< viali >>
+rect 29 -17 63 17
+rect 29 1071 63 1105
+rect 121 -17 155 17
+rect 121 1071 155 1105
+rect 213 -17 247 17
+rect 213 1071 247 1105
+rect 305 -17 339 17
+rect 305 1071 339 1105
+rect 397 -17 431 17
+rect 397 1071 431 1105
+rect 489 -17 523 17
+rect 489 1071 523 1105
+rect 581 -17 615 17
+rect 581 1071 615 1105
+<< metal1 >>
+rect 0 -48 644 48
+rect 0 1040 644 1136
+<< metal2 >>
+rect 0 346 644 402
+rect 0 516 644 572
+rect 0 666 644 762
+<< labels >>
+flabel metal1 s 0 -48 644 48 0 FreeSans 100 0 0 0 VGND
+port 1 nsew ground inout
+flabel metal1 s 0 1040 644 1136 0 FreeSans 100 0 0 0 VPWR
+port 2 nsew power inout
+flabel nwell s 0 500 644 1126 0 FreeSans 100 0 0 0 VPB
+port 3 nsew power inout
+flabel pwell s 0 0 644 500 0 FreeSans 100 0 0 0 VNB
+port 4 nsew ground inout
+flabel metal2 s 0 346 644 402 0 FreeSans 100 0 0 0 DIS
+port 5 nsew clock input
+flabel metal2 s 0 516 644 572 0 FreeSans 100 0 0 0 PRE
+port 6 nsew clock input
+flabel metal2 s 0 666 644 762 0 FreeSans 100 0 0 0 VPC
+port 7 nsew power input
+flabel locali s 75 324 109 462 0 FreeSans 100 0 0 0 A
+port 8 nsew signal input
+flabel locali s 443 76 477 1012 0 FreeSans 100 0 0 0 X
+port 9 nsew signal output
+<< properties >>
+string LEFclass CORE
+string FIXED_BBOX 0 0 644 1088
+string LEFsite zr_site
+string LEFsymmetry X Y
+<< end >>

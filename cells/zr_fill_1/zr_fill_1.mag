@@ -1,0 +1,42 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 500 130 1126
+<< pwell >>
+rect 0 0 92 500
+<< locali >>
+rect 0 -34 92 34
+rect 0 1054 92 1122
+<< viali >>
+rect 29 -17 63 17
+rect 29 1071 63 1105
+<< metal1 >>
+rect 0 -48 92 48
+rect 0 1040 92 1136
+<< metal2 >>
+rect 0 346 92 402
+rect 0 516 92 572
+rect 0 666 92 762
+<< labels >>
+flabel metal1 s 0 -48 92 48 0 FreeSans 100 0 0 0 VGND
+port 1 nsew ground inout
+flabel metal1 s 0 1040 92 1136 0 FreeSans 100 0 0 0 VPWR
+port 2 nsew power inout
+flabel nwell s 0 500 92 1126 0 FreeSans 100 0 0 0 VPB
+port 3 nsew power inout
+flabel pwell s 0 0 92 500 0 FreeSans 100 0 0 0 VNB
+port 4 nsew ground inout
+flabel metal2 s 0 346 92 402 0 FreeSans 100 0 0 0 DIS
+port 5 nsew clock input
+flabel metal2 s 0 516 92 572 0 FreeSans 100 0 0 0 PRE
+port 6 nsew clock input
+flabel metal2 s 0 666 92 762 0 FreeSans 100 0 0 0 VPC
+port 7 nsew power input
+<< properties >>
+string LEFclass CORE SPACER
+string FIXED_BBOX 0 0 92 1088
+string LEFsite zr_site
+string LEFsymmetry X Y
+<< end >>

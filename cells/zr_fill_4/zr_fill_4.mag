@@ -1,0 +1,48 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 500 406 1126
+<< pwell >>
+rect 0 0 368 500
+<< locali >>
+rect 0 -34 368 34
+rect 0 1054 368 1122
+<< viali >>
+rect 29 -17 63 17
+rect 29 1071 63 1105
+rect 121 -17 155 17
+rect 121 1071 155 1105
+rect 213 -17 247 17
+rect 213 1071 247 1105
+rect 305 -17 339 17
+rect 305 1071 339 1105
+<< metal1 >>
+rect 0 -48 368 48
+rect 0 1040 368 1136
+<< metal2 >>
+rect 0 346 368 402
+rect 0 516 368 572
+rect 0 666 368 762
+<< labels >>
+flabel metal1 s 0 -48 368 48 0 FreeSans 100 0 0 0 VGND
+port 1 nsew ground inout
+flabel metal1 s 0 1040 368 1136 0 FreeSans 100 0 0 0 VPWR
+port 2 nsew power inout
+flabel nwell s 0 500 368 1126 0 FreeSans 100 0 0 0 VPB
+port 3 nsew power inout
+flabel pwell s 0 0 368 500 0 FreeSans 100 0 0 0 VNB
+port 4 nsew ground inout
+flabel metal2 s 0 346 368 402 0 FreeSans 100 0 0 0 DIS
+port 5 nsew clock input
+flabel metal2 s 0 516 368 572 0 FreeSans 100 0 0 0 PRE
+port 6 nsew clock input
+flabel metal2 s 0 666 368 762 0 FreeSans 100 0 0 0 VPC
+port 7 nsew power input
+<< properties >>
+string LEFclass CORE SPACER
+string FIXED_BBOX 0 0 368 1088
+string LEFsite zr_site
+string LEFsymmetry X Y
+<< end >>

@@ -1,0 +1,94 @@
+"""Cell geometry in Magic internal units, and the deterministic .mag writer.
+
+One unit is 0.005 um (the kit magicrc sets scalegrid 1 2).  Shapes are kept
+per layer; the writer sorts them, so the same cell always gives the same bytes.
+"""
+from dataclasses import dataclass, field
+
+from . import rules as R
+from . import template as T
+
+UNIT = R.GRID
+
+# Paint order: later layers win where they overlap (contacts after diffusion).
+LAYER_ORDER = (
+    "nwell", "pwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly",
+    "scnmos", "scpmos", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont",
+    "polycont", "locali", "viali", "metal1", "via1", "metal2",
+)
+CONTACTS = {"ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali", "via1"}
+
+
+class GeometryError(ValueError):
+    pass
+
+
+def u(x: float) -> int:
+    """um -> internal units; refuses values off the manufacturing grid."""
+    n = round(x / UNIT)
+    if abs(n * UNIT - x) > 1e-6:
+        raise GeometryError(f"{x} um is off the {UNIT} um grid")
+    return n
+
+
+def snap(x: float) -> float:
+    """Round down to the grid, for derived positions."""
+    return (x // UNIT) * UNIT if x >= 0 else -((-x) // UNIT) * UNIT
+
+
+@dataclass
+class Port:
+    name: str
+    layer: str
+    rect: tuple          # internal units
+    cls: str             # input | output | inout
+    use: str             # signal | power | ground | clock
+
+
+@dataclass
+class Cell:
+    name: str
+    sites: int
+    lef_class: str = "CORE"
+    shapes: dict = field(default_factory=dict)
+    ports: list = field(default_factory=list)
+    nets: dict = field(default_factory=dict)   # port name -> list of (layer, rect)
+
+    @property
+    def width(self) -> float:
+        return round(self.sites * T.SITE_W, 6)
+
+    def add(self, layer, x1, y1, x2, y2):
+        if layer not in LAYER_ORDER:
+            raise GeometryError(f"unknown layer {layer}")
+        r = (u(min(x1, x2)), u(min(y1, y2)), u(max(x1, x2)), u(max(y1, y2)))
+        if r[0] == r[2] or r[1] == r[3]:
+            raise GeometryError(f"{self.name}: empty {layer} rect {r}")
+        self.shapes.setdefault(layer, []).append(r)
+        return r
+
+    def port(self, name, layer, x1, y1, x2, y2, cls="input", use="signal"):
+        r = (u(x1), u(y1), u(x2), u(y2))
+        self.ports.append(Port(name, layer, r, cls, use))
+
+    def to_mag(self) -> str:
+        w = u(self.width)
+        h = u(T.HEIGHT)
+        out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+        for layer in LAYER_ORDER:
+            rects = sorted(set(self.shapes.get(layer, ())))
+            if rects:
+                out.append(f"<< {layer} >>")
+                out += [f"rect {a} {b} {c} {d}" for a, b, c, d in rects]
+        out.append("<< labels >>")
+        for i, p in enumerate(self.ports, 1):
+            a, b, c, d = p.rect
+            out.append(f"flabel {p.layer} s {a} {b} {c} {d} 0 FreeSans 100 0 0 0 {p.name}")
+            out.append(f"port {i} nsew {p.use} {p.cls}")
+        out.append("<< properties >>")
+        out.append("string LEFclass " + self.lef_class)
+        out.append(f"string FIXED_BBOX 0 0 {w} {h}")
+        out.append("string LEFsite " + T.SITE)
+        out.append("string LEFsymmetry X Y")
+        out.append("<< end >>")
+        return "\n".join(out) + "\n"
