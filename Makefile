@@ -23,7 +23,7 @@ cells: venv
 views: cells
 	$(PY) -m zaffre.flow.views
 
-include mk/*.mk
+-include mk/*.mk
 
 test: venv
 	$(PY) -m pytest -n $(JOBS) -q tests
