@@ -1,0 +1,37 @@
+"""The logic function of every cell: the one table the Verilog models, the
+simulation checks and the Liberty writer all read.
+
+Expressions use Python's `not`, `and`, `or`, `^` on 0/1 ints; constants are
+"1"/"0".  Cells without logic have no outputs."""
+from itertools import product
+
+FUNCTIONS = {
+    "zr_inv_1": dict(inputs=["A"], outputs={"Y": "not A"}),
+    "zr_inv_4": dict(inputs=["A"], outputs={"Y": "not A"}),
+    "zr_buf_2": dict(inputs=["A"], outputs={"X": "A"}),
+    "zr_buf_8": dict(inputs=["A"], outputs={"X": "A"}),
+    "zr_tiehi_1": dict(inputs=[], outputs={"HI": "1"}),
+    "zr_tielo_1": dict(inputs=[], outputs={"LO": "0"}),
+    "zr_tap_1": dict(inputs=[], outputs={}),
+    "zr_fill_1": dict(inputs=[], outputs={}),
+    "zr_fill_2": dict(inputs=[], outputs={}),
+    "zr_fill_4": dict(inputs=[], outputs={}),
+    "zr_decap_4": dict(inputs=[], outputs={}),
+}
+
+
+def evaluate(cell: str, values: dict) -> dict:
+    """Outputs of `cell` for input values {pin: 0|1}."""
+    f = FUNCTIONS[cell]
+    missing = [p for p in f["inputs"] if p not in values]
+    if missing:
+        raise KeyError(f"{cell}: no value for input(s) {missing}")
+    env = {p: int(values[p]) for p in f["inputs"]}
+    return {o: int(bool(eval(e, {"__builtins__": {}}, env))) for o, e in f["outputs"].items()}
+
+
+def states(cell: str):
+    """Every input assignment of `cell`, in binary order."""
+    ins = FUNCTIONS[cell]["inputs"]
+    for bits in product((0, 1), repeat=len(ins)):
+        yield dict(zip(ins, bits))
