@@ -141,10 +141,12 @@ def decap(name, sites=4):
 
 
 def tap(name):
-    """ptap to VGND at the bottom, ntap to VPWR at the top."""
-    cell = Cell(name, 1, "CORE WELLTAP")
+    """ptap to VGND at the bottom, ntap to VPWR at the top.  Two sites wide:
+    a tap (0.29 um across its contact) keeps difftap.3 from the next tap only
+    if it sits in the middle of 0.92 um."""
+    cell = Cell(name, 2, "CORE WELLTAP")
     D.frame(cell)
-    x = T.SITE_W / 2
+    x = T.SITE_W
     hw = D.HC + D.DIFF_ENC
     for kind, layer, cont, y0, y1 in (("n", "psubdiff", "psubdiffcont", 0.30, 1.08),
                                       ("p", "nsubdiff", "nsubdiffcont", 4.36, 5.14)):

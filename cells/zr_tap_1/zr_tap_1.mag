@@ -3,52 +3,54 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 500 130 1126
+rect -38 500 222 1126
 << pwell >>
-rect 0 0 92 500
+rect 0 0 184 500
 << psubdiff >>
-rect 17 60 75 216
+rect 63 60 121 216
 << nsubdiff >>
-rect 17 872 75 1028
+rect 63 872 121 1028
 << psubdiffcont >>
-rect 29 84 63 118
-rect 29 156 63 190
+rect 75 84 109 118
+rect 75 156 109 190
 << nsubdiffcont >>
-rect 29 897 63 931
-rect 29 969 63 1003
+rect 75 897 109 931
+rect 75 969 109 1003
 << locali >>
-rect 0 -34 92 34
-rect 0 1054 92 1122
-rect 29 0 63 206
-rect 29 881 63 1088
+rect 0 -34 184 34
+rect 0 1054 184 1122
+rect 75 0 109 206
+rect 75 881 109 1088
 << viali >>
 rect 29 -17 63 17
 rect 29 1071 63 1105
+rect 121 -17 155 17
+rect 121 1071 155 1105
 << metal1 >>
-rect 0 -48 92 48
-rect 0 1040 92 1136
+rect 0 -48 184 48
+rect 0 1040 184 1136
 << metal2 >>
-rect 0 346 92 402
-rect 0 516 92 572
-rect 0 666 92 762
+rect 0 346 184 402
+rect 0 516 184 572
+rect 0 666 184 762
 << labels >>
-flabel metal1 s 0 -48 92 48 0 FreeSans 100 0 0 0 VGND
+flabel metal1 s 0 -48 184 48 0 FreeSans 100 0 0 0 VGND
 port 1 nsew ground inout
-flabel metal1 s 0 1040 92 1136 0 FreeSans 100 0 0 0 VPWR
+flabel metal1 s 0 1040 184 1136 0 FreeSans 100 0 0 0 VPWR
 port 2 nsew power inout
-flabel nwell s 0 500 92 1126 0 FreeSans 100 0 0 0 VPB
+flabel nwell s 0 500 184 1126 0 FreeSans 100 0 0 0 VPB
 port 3 nsew power inout
-flabel pwell s 0 0 92 500 0 FreeSans 100 0 0 0 VNB
+flabel pwell s 0 0 184 500 0 FreeSans 100 0 0 0 VNB
 port 4 nsew ground inout
-flabel metal2 s 0 346 92 402 0 FreeSans 100 0 0 0 DIS
+flabel metal2 s 0 346 184 402 0 FreeSans 100 0 0 0 DIS
 port 5 nsew clock input
-flabel metal2 s 0 516 92 572 0 FreeSans 100 0 0 0 PRE
+flabel metal2 s 0 516 184 572 0 FreeSans 100 0 0 0 PRE
 port 6 nsew clock input
-flabel metal2 s 0 666 92 762 0 FreeSans 100 0 0 0 VPC
+flabel metal2 s 0 666 184 762 0 FreeSans 100 0 0 0 VPC
 port 7 nsew power input
 << properties >>
 string LEFclass CORE WELLTAP
-string FIXED_BBOX 0 0 92 1088
+string FIXED_BBOX 0 0 184 1088
 string LEFsite zr_site
 string LEFsymmetry X Y
 << end >>
