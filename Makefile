@@ -7,7 +7,9 @@ export PDK_ROOT ?= /opt/pdk
 JOBS  ?= $(shell nproc)
 
 .PHONY: all venv cells views drc lvs pex lib lef verilog datasheets block report test bench clean
-all: cells views lef lib verilog datasheets report
+# The committed .mag views are regenerated first; everything else derives from them.
+all: cells
+	$(MAKE) views lef lib verilog datasheets report
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -19,13 +21,14 @@ venv: .venv/.done
 cells: venv
 	$(PY) -m zaffre.gen
 
-# GDS, LEF and extracted netlists in build/views/
-views: cells
+# GDS, LEF and extracted netlists in build/views/, from the committed .mag
+views: venv
 	$(PY) -m zaffre.flow.views
 
 -include mk/*.mk
 
-test: venv
+# Sign-off never rewrites a committed view: it derives into build/ and compares.
+test: venv views
 	$(PY) -m pytest -n $(JOBS) -q tests
 
 clean:

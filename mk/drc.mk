@@ -1,7 +1,7 @@
 # DRC sign-off: Magic drc(full) and the kit's KLayout deck, each cell between
 # taps and in an abutment array; the rule-table margin check.
 .PHONY: drc margin
-drc: cells
+drc: venv
 	$(PY) -m zaffre.flow.drc
 
 margin: views

@@ -1,5 +1,5 @@
 # Every view Magic derives from one cell: GDS, LEF, the LVS netlist and the
-# netlist with R and C.  Expects $cell; runs in a build folder holding $cell.mag.
+# netlist with R and C.  Expects $cell and $has_devices; runs in a build folder holding $cell.mag.
 load $cell
 select top cell
 
@@ -11,17 +11,21 @@ extract all
 ext2spice lvs
 ext2spice -o ${cell}_lvs.spice
 
-# PEX: resistance and coupling; ext2spice lvs resets cthresh, so it comes first
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
+# PEX: resistance and coupling; ext2spice lvs resets cthresh, so it comes first.
+# extresist needs devices to anchor its networks (it crashes on a tap), so a
+# cell without devices gets capacitance only.
+if {$has_devices} {
+    extract do resistance
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+}
 ext2spice lvs
 ext2spice format ngspice
 ext2spice subcircuit top on
-ext2spice extresist on
+ext2spice extresist [expr {$has_devices ? "on" : "off"}]
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice -o ${cell}_rc.spice

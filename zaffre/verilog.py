@@ -12,7 +12,7 @@ from pathlib import Path
 
 from zaffre.functions import FUNCTIONS, evaluate, states
 
-CELLS_DIR = Path("cells")
+CELLS_DIR = Path(__file__).resolve().parents[1] / "cells"
 # Pins every cell carries; under USE_POWER_PINS they are ports.  Without them
 # the supplies become constants and the met2 phase pins plain tied nets.
 SUPPLIES = [("VPWR", 1), ("VGND", 0), ("VPB", 1), ("VNB", 0),

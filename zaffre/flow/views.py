@@ -18,7 +18,9 @@ def view_dir(cell: str) -> str:
 def derive(cell: str) -> str:
     wd = magic.workdir("views", cell)
     magic.stage_mags(wd, [cell])
-    magic.run(wd, f"set cell {cell}\nsource {TCL}")
+    mag = open(os.path.join(wd, cell + ".mag")).read()
+    has_devices = int("<< scnmos >>" in mag or "<< scpmos >>" in mag)
+    magic.run(wd, f"set cell {cell}\nset has_devices {has_devices}\nsource {TCL}")
     for ext in (".gds", ".lef", "_lvs.spice", "_rc.spice"):
         if not os.path.exists(os.path.join(wd, cell + ext)):
             raise magic.ToolError(f"{cell}: Magic wrote no {cell}{ext}; see {wd}/magic.log")

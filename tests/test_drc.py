@@ -1,0 +1,40 @@
+"""DRC sign-off: each cell between taps and in an abutment array is clean in
+Magic drc(full) and in the kit's KLayout deck; a damaged copy is caught."""
+import os
+import re
+
+import pytest
+
+from zaffre import cells
+from zaffre.flow import drc, magic
+from zaffre.gen import mag_path
+
+ALL = list(cells.RECIPES)
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_drc_clean_in_context(name):
+    res = drc.check(name)
+    for kind, r in res.items():
+        assert r["magic"] == 0, f"{name} {kind}: Magic {r['magic_why']}"
+        assert r["klayout"] == 0, f"{name} {kind}: KLayout {r['klayout_rules']}"
+
+
+def test_spacing_cut_below_the_rule_is_caught():
+    """A copy of zr_inv_1 with an li1 shape 0.10 um from the output strap."""
+    name = "zr_inv_1"
+    text = open(mag_path(name)).read()
+    # the output strap's left edge, from its port label
+    m = re.search(r"flabel locali s (\d+) (\d+) (\d+) (\d+) .* Y\n", text)
+    x0 = int(m.group(1))
+    gap = 20                                  # 0.10 um < li.3 (0.17)
+    rect = f"rect {x0 - gap - 34} 600 {x0 - gap} 700\n"
+    damaged = text.replace("<< locali >>\n", "<< locali >>\n" + rect, 1)
+    src = magic.workdir("damaged", "drc_src")
+    magic.stage_mags(src, ["zr_tap_1"])
+    with open(os.path.join(src, name + ".mag"), "w") as f:
+        f.write(damaged)
+    res = drc.check(name, src_dir=src, tag="_damaged")
+    for kind, r in res.items():
+        assert any("li.3" in w for w in r["magic_why"]), r
+        assert r["klayout_rules"].get("li.3", 0) > 0, r

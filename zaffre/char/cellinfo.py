@@ -1,0 +1,77 @@
+"""What the benches need to know about a cell: its ports (read from the
+extracted netlist), area (from the LEF), kind, timing arcs and load range.
+Derived from the function table, never written per cell."""
+import os
+import re
+
+from ..functions import FUNCTIONS, evaluate, states
+from ..gen import ROOT
+
+VIEWS = os.path.join(ROOT, "build", "views")
+ROW_H = 5.44
+CMAX_X1 = 0.18          # pF: a x1 finger (n 0.65 / p 1.0) drives up to the kit inv_1's table limit
+C_MIN = 0.0005          # pF: first load index, as in the kit
+NOLOGIC = ("tap", "fill", "decap")
+
+
+def rc_netlist(cell):
+    return os.path.join(VIEWS, cell, f"{cell}_rc.spice")
+
+
+def subckt_ports(path, name):
+    """Port names of subckt `name` in a SPICE file (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", open(path).read())
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"{path}: no .subckt {name}")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def lef_size(path, name):
+    """(width, height) in um of MACRO `name` in a LEF file."""
+    text = open(path).read()
+    m = re.search(rf"MACRO\s+{re.escape(name)}\s*\n(.*?)END\s+{re.escape(name)}\b", text, re.S)
+    w, h = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1)).groups()
+    return float(w), float(h)
+
+
+def kind(cell):
+    f = FUNCTIONS[cell]
+    if f["outputs"] and f["inputs"]:
+        return "logic"
+    if f["outputs"]:
+        return "tie"
+    for k in NOLOGIC:
+        if cell.startswith(f"zr_{k}_"):
+            return k
+    raise ValueError(f"{cell}: no outputs and no known no-logic kind")
+
+
+def drive(cell):
+    return int(re.search(r"_(\d+)$", cell).group(1))
+
+
+def max_cap(cell):
+    return CMAX_X1 * drive(cell)
+
+
+def arcs(cell, func=None):
+    """One timing arc per (input, output) pair that the input can toggle:
+    (pin, out, side-input state, sense).  The side state is the first in binary
+    order that sensitizes the arc."""
+    func = func or cell
+    f = FUNCTIONS[func]
+    out = []
+    for o in f["outputs"]:
+        for p in f["inputs"]:
+            for st in states(func):
+                if st[p]:
+                    continue
+                lo = evaluate(func, st)[o]
+                hi = evaluate(func, {**st, p: 1})[o]
+                if lo != hi:
+                    side = {k: v for k, v in st.items() if k != p}
+                    out.append(dict(pin=p, out=o, side=side,
+                                    sense="positive_unate" if hi else "negative_unate"))
+                    break
+    return out

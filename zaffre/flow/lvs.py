@@ -1,0 +1,239 @@
+"""LVS of each cell: the extracted layout (build/views/<cell>/<cell>_lvs.spice)
+against the committed schematic netlist (schematics/<cell>.cdl), with netgen
+and the kit setup, in build/lvs/<cell>/.
+
+Two checks, both must pass:
+- ports: the same port names on both sides, and the same ports joined by the
+  cell itself (a tap ties VPB to VPWR: Magic merges the two ports and lists it
+  as `equiv` in the .ext; the schematic says so with a `*.tie` line).  netgen
+  alone would ignore a port that is missing on one side if its net is empty.
+- devices: netgen must say the circuits match uniquely, and its JSON report
+  must hold no bad nets, bad elements or property errors.  Cells without
+  devices on either side (fill, tap) are checked on ports only.
+
+Usage: python -m zaffre.flow.lvs [CELL ..]   (exit 1 if any cell fails)"""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+
+from .. import schematics
+from . import magic
+
+SETUP = os.path.join(magic.PDK_ROOT, "sky130A", "libs.tech", "netgen", "sky130A_setup.tcl")
+EXTRACT_TCL = os.path.join(schematics.ROOT, "tcl", "extract_lvs.tcl")
+
+
+@dataclass
+class Result:
+    cell: str
+    errors: list = field(default_factory=list)
+    devices: int = 0
+    wd: str = ""
+
+    @property
+    def ok(self):
+        return not self.errors
+
+    def line(self):
+        if self.ok:
+            what = f"{self.devices} devices match uniquely" if self.devices else "ports only, no devices"
+            return f"lvs {self.cell}: PASS ({what})"
+        return f"lvs {self.cell}: FAIL: " + "; ".join(self.errors) + \
+            f" (see {os.path.relpath(self.wd, schematics.ROOT)})"
+
+
+# ---- netlist reading -------------------------------------------------------
+
+def _lines(path):
+    """SPICE lines with '+' continuations joined."""
+    out = []
+    with open(path) as f:
+        for ln in f:
+            ln = ln.rstrip("\n")
+            if ln.startswith("+") and out:
+                out[-1] += " " + ln[1:]
+            else:
+                out.append(ln)
+    return out
+
+
+def subckt(path, cell):
+    """(ports, device lines, ties) of one .subckt in a SPICE file."""
+    ports, devs, ties, inside = None, [], [], False
+    for ln in _lines(path):
+        w = ln.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt" and w[1] == cell:
+            ports, inside = w[2:], True
+        elif inside and w[0].lower() == ".ends":
+            break
+        elif inside and w[0].lower() == "*.tie":
+            ties.append(tuple(w[1:3]))
+        elif inside and w[0][0] in "xXmM":
+            devs.append(ln)
+    if ports is None:
+        raise ValueError(f"no .subckt {cell} in {path}")
+    return ports, devs, ties
+
+
+def ext_ports(ext_path):
+    """Ports of a Magic .ext and the equivalences among its node names."""
+    ports, equiv = [], []
+    with open(ext_path) as f:
+        for ln in f:
+            if ln.startswith("port "):
+                ports.append(re.match(r'port "([^"]+)"', ln).group(1))
+            elif ln.startswith("equiv "):
+                equiv.append(tuple(re.findall(r'"([^"]+)"', ln)[:2]))
+    return ports, equiv
+
+
+def groups(ports, joins):
+    """Partition of the ports into sets that are one net (union-find)."""
+    parent = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    for p in ports:
+        find(p)
+    for a, b in joins:
+        parent[find(a)] = find(b)
+    g = {}
+    for p in ports:
+        g.setdefault(find(p), set()).add(p)
+    return {frozenset(s) for s in g.values()}
+
+
+def port_errors(lay_ports, lay_joins, sch_ports, sch_joins):
+    errs = []
+    for p in sorted(set(lay_ports) - set(sch_ports)):
+        errs.append(f"pin {p} is in the layout but not in the schematic")
+    for p in sorted(set(sch_ports) - set(lay_ports)):
+        errs.append(f"pin {p} is in the schematic but not in the layout")
+    common = set(lay_ports) & set(sch_ports)
+    lg = {frozenset(s & common) for s in groups(lay_ports, lay_joins)} - {frozenset()}
+    sg = {frozenset(s & common) for s in groups(sch_ports, sch_joins)} - {frozenset()}
+    for s in sorted(lg - sg, key=sorted):
+        if len(s) > 1:
+            errs.append(f"pins {'+'.join(sorted(s))} are one net in the layout, not in the schematic")
+    for s in sorted(sg - lg, key=sorted):
+        if len(s) > 1:
+            errs.append(f"pins {'+'.join(sorted(s))} are one net in the schematic, not in the layout")
+    return errs
+
+
+# ---- netgen ----------------------------------------------------------------
+
+def netgen(wd, cell, lay, sch):
+    """Run netgen; return its errors (empty list if the circuits match)."""
+    subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{sch} {cell}", SETUP,
+                    "lvs.out", "-json"], cwd=wd, capture_output=True, text=True, timeout=300,
+                   stdin=subprocess.DEVNULL)
+    out_txt, out_json = os.path.join(wd, "lvs.out"), os.path.join(wd, "lvs.json")
+    if not (os.path.exists(out_txt) and os.path.exists(out_json)):
+        return ["netgen wrote no report"]
+    with open(out_txt) as f:
+        text = f.read()
+    with open(out_json) as f:
+        top = json.load(f)[-1]        # the last entry is the cell itself
+    errs = []
+    if "Circuits match uniquely." not in text:
+        final = re.findall(r"^Final result: (.*)$", text, re.M)
+        errs.append("netgen: " + (final[-1] if final else "no final result"))
+    if top.get("devices") and top["devices"][0] != top["devices"][1]:
+        errs.append(f"device counts differ: layout {top['devices'][0]} schematic {top['devices'][1]}")
+    if top.get("badnets"):
+        errs.append(f"{len(top['badnets'])} bad net group(s)")
+    if top.get("badelements"):
+        errs.append(f"{len(top['badelements'])} bad element group(s)")
+    if top.get("properties") or "Property errors were found" in text:
+        errs.append("property errors: " + _props(top.get("properties", [])))
+    return errs
+
+
+def _props(props):
+    """Short text of netgen's property mismatches: each entry pairs a layout
+    device [name, [[key, value]..]] with a schematic one."""
+    seen = []
+    for pair in props:
+        try:
+            (da, pa), (db, pb) = pair
+            sa = {k.lower(): v for k, v in pa}
+            sb = {k.lower(): v for k, v in pb}
+            for k in sorted(set(sa) | set(sb)):
+                if sa.get(k) != sb.get(k):
+                    seen.append(f"{k} layout {sa.get(k)} vs schematic {sb.get(k)} "
+                                f"({da.split(':')[0]})")
+        except (TypeError, ValueError):
+            seen.append(json.dumps(pair)[:160])
+    return ", ".join(dict.fromkeys(seen)) or "see report"
+
+
+# ---- one cell ---------------------------------------------------------------
+
+def compare(cell, layout_spice, cdl, wd, ext=None) -> Result:
+    """LVS of one layout netlist against one schematic netlist in folder wd.
+    ext: Magic's .ext of the layout (for ports Magic merged); defaults to the
+    .ext beside the layout netlist."""
+    os.makedirs(wd, exist_ok=True)
+    res = Result(cell, wd=wd)
+    lay, sch = os.path.join(wd, cell + "_lay.spice"), os.path.join(wd, cell + "_sch.spice")
+    for src, dst in ((layout_spice, lay), (cdl, sch)):   # netgen only reads *.spice names
+        if not os.path.exists(src):
+            res.errors.append(f"missing {os.path.relpath(src, schematics.ROOT)}")
+            return res
+        if os.path.abspath(src) != os.path.abspath(dst):
+            shutil.copyfile(src, dst)
+    ext = ext or os.path.join(os.path.dirname(layout_spice), cell + ".ext")
+    l_ports, l_devs, _ = subckt(lay, cell)
+    l_joins = []
+    if os.path.exists(ext):
+        l_ports, l_joins = ext_ports(ext)
+    s_ports, s_devs, s_ties = subckt(sch, cell)
+    res.errors += port_errors(l_ports, l_joins, s_ports, s_ties)
+    if l_devs or s_devs:
+        res.errors += netgen(wd, cell, os.path.basename(lay), os.path.basename(sch))
+    res.devices = len(l_devs)
+    return res
+
+
+def lvs_cell(cell) -> Result:
+    views = os.path.join(magic.BUILD, "views", cell)
+    return compare(cell, os.path.join(views, cell + "_lvs.spice"), schematics.cdl_path(cell),
+                   magic.workdir("lvs", cell))
+
+
+def extract(cell, mag_dir, wd) -> str:
+    """Extract <mag_dir>/<cell>.mag for LVS in wd; returns the netlist path."""
+    magic.stage_mags(wd, [cell], src_dir=mag_dir)
+    magic.run(wd, f"set cell {cell}\nsource {EXTRACT_TCL}")
+    out = os.path.join(wd, cell + "_lvs.spice")
+    if not os.path.exists(out):
+        raise magic.ToolError(f"{cell}: Magic wrote no {out}")
+    return out
+
+
+def main(argv):
+    names = argv or list(schematics.TABLE)
+    with ProcessPoolExecutor() as ex:
+        results = list(ex.map(lvs_cell, names))
+    for r in results:
+        print(r.line())
+    bad = [r.cell for r in results if not r.ok]
+    if bad:
+        sys.exit(f"LVS failed: {' '.join(bad)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,176 @@
+"""Schematics of the cells, written from the device table of the spec (never
+from the layout), and their netlists.
+
+  python -m zaffre.schematics draw [CELL ..]     schematics/<cell>.sch from TABLE
+  python -m zaffre.schematics netlist [CELL ..]  schematics/<cell>.cdl by xschem
+
+The .sch and .cdl files are committed; the CDL is what LVS compares against."""
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCH_DIR = os.path.join(ROOT, "schematics")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+XSCHEMRC = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "xschem", "xschemrc")
+
+WN, WP, L = 0.65, 1.0, 0.15
+
+
+@dataclass(frozen=True)
+class Fet:
+    kind: str        # "n" or "p"
+    d: str
+    g: str
+    s: str
+    w: float
+    l: float = L
+
+    @property
+    def b(self):     # bulk: substrate for nfets, nwell for pfets
+        return "VNB" if self.kind == "n" else "VPB"
+
+
+@dataclass
+class Schematic:
+    inputs: list
+    outputs: list
+    fets: list = field(default_factory=list)
+    ties: list = field(default_factory=list)   # (port, port) joined by a tap, no device
+
+
+# Every cell has the rails, the bulks and the three met2 clock/power tracks,
+# even where unused (static cells leave DIS/PRE/VPC open).
+SUPPLY = ["VGND", "VPWR", "VPB", "VNB"]
+CLOCKS_IN = ["DIS", "PRE"]
+CLOCKS_IO = ["VPC"]
+
+
+def inverter(a, y, k, wn=WN, wp=WP):
+    """k parallel fingers of a static inverter."""
+    return [Fet("n", y, a, "VGND", wn) for _ in range(k)] + \
+           [Fet("p", y, a, "VPWR", wp) for _ in range(k)]
+
+
+TABLE = {
+    "zr_inv_1": Schematic(["A"], ["Y"], inverter("A", "Y", 1)),
+    "zr_inv_4": Schematic(["A"], ["Y"], inverter("A", "Y", 4)),
+    "zr_buf_2": Schematic(["A"], ["X"], inverter("A", "Ab", 1) + inverter("Ab", "X", 2)),
+    "zr_buf_8": Schematic(["A"], ["X"], inverter("A", "Ab", 3) + inverter("Ab", "X", 8)),
+    "zr_tiehi_1": Schematic([], ["HI"], [Fet("p", "HI", "lo", "VPWR", WP),
+                                         Fet("n", "lo", "HI", "VGND", WN)]),
+    "zr_tielo_1": Schematic([], ["LO"], [Fet("n", "LO", "hi", "VGND", WN),
+                                         Fet("p", "hi", "LO", "VPWR", WP)]),
+    "zr_decap_4": Schematic([], [], [Fet("n", "VGND", "VPWR", "VGND", 1.0, 0.61),
+                                     Fet("p", "VPWR", "VGND", "VPWR", 1.0, 0.61)]),
+    "zr_tap_1": Schematic([], [], ties=[("VPWR", "VPB"), ("VGND", "VNB")]),
+    "zr_fill_1": Schematic([], []),
+    "zr_fill_2": Schematic([], []),
+    "zr_fill_4": Schematic([], []),
+}
+
+
+def sch_path(cell):
+    return os.path.join(SCH_DIR, cell + ".sch")
+
+
+def cdl_path(cell):
+    return os.path.join(SCH_DIR, cell + ".cdl")
+
+
+def _num(x):
+    return f"{x:g}"
+
+
+def draw(cell: str) -> str:
+    """The xschem text of one cell: pins on the left, pfets above nfets, every
+    device terminal named with a net label (no wires to keep the text stable)."""
+    s = TABLE[cell]
+    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+           f"T {{{cell} (drawn by zaffre.schematics from the spec's device table)}} "
+           f"-400 -400 0 0 0.4 0.4 {{}}"]
+    pins = [(p, "iopin") for p in SUPPLY] + [(p, "ipin") for p in CLOCKS_IN] + \
+           [(p, "iopin") for p in CLOCKS_IO] + [(p, "ipin") for p in s.inputs] + \
+           [(p, "opin") for p in s.outputs]
+    for i, (p, sym) in enumerate(pins):
+        x = -300 if sym != "opin" else -200
+        out.append(f"C {{{sym}.sym}} {x} {-300 + 30 * i} 0 0 {{name=p{i + 1} lab={p}}}")
+    lab = 0
+
+    def label(x, y, net, flip):
+        nonlocal lab
+        lab += 1
+        out.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{lab} sig_type=std_logic lab={net}}}")
+
+    col = {"p": 0, "n": 0}
+    for i, f in enumerate(s.fets):
+        x, y = 200 * col[f.kind], (-150 if f.kind == "p" else 150)
+        col[f.kind] += 1
+        model = f"{f.kind}fet_01v8"
+        out.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name=M{i + 1} L={_num(f.l)} "
+                   f"W={_num(f.w)} nf=1 mult=1 model={model} spiceprefix=X}}")
+        label(x - 20, y, f.g, 0)
+        dy = -30 if f.kind == "n" else 30       # kit symbols: nfet drain on top, pfet below
+        label(x + 20, y + dy, f.d, 1)
+        label(x + 20, y - dy, f.s, 1)
+        label(x + 20, y, f.b, 1)
+    for i, (a, b) in enumerate(s.ties):
+        x = 200 * i
+        out.append(f"C {{zr_tie.sym}} {x} 0 0 0 {{name=T{i + 1}}}")
+        label(x, -30, a, 0)
+        label(x, 30, b, 0)
+    return "\n".join(out) + "\n"
+
+
+def xschem_netlist(sch: str, out_dir: str) -> str:
+    """Netlist one schematic with xschem in batch as a top-level .subckt (the
+    LVS netlist flavour: lvs_format of the kit symbols, W/L/nf/m only).  The
+    absolute schematic path xschem writes is made relative to the repo."""
+    cell = os.path.splitext(os.path.basename(sch))[0]
+    tcl = f"set lvs_netlist 1; set bespice_listen_port {{}}; append XSCHEM_LIBRARY_PATH :{SCH_DIR}"
+    p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", XSCHEMRC, "--tcl", tcl,
+                        "-o", out_dir, "-N", cell + ".spice", sch],
+                       capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    path = os.path.join(out_dir, cell + ".spice")
+    if p.returncode != 0 or not os.path.exists(path):
+        raise RuntimeError(f"xschem failed on {sch}:\n{p.stdout}{p.stderr}")
+    errors = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.startswith("Error")]
+    if errors:       # e.g. shorted pins: a schematic bug, not a netlist to keep
+        raise RuntimeError(f"xschem: {sch}: " + "; ".join(errors))
+    with open(path) as f:
+        text = f.read()
+    rel = os.path.relpath(os.path.abspath(sch), ROOT)
+    text = re.sub(r"^\*\* sch_path: .*$", f"** sch_path: {rel}", text, count=1, flags=re.M)
+    return text if text.endswith("\n") else text + "\n"
+
+
+def netlist(cell: str) -> str:
+    with tempfile.TemporaryDirectory() as d:
+        return xschem_netlist(sch_path(cell), d)
+
+
+def _write(path, text):
+    with open(path, "w") as f:
+        f.write(text)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
+def main(argv):
+    if not argv or argv[0] not in ("draw", "netlist"):
+        sys.exit(__doc__)
+    names = argv[1:] or list(TABLE)
+    for n in names:
+        if n not in TABLE:
+            sys.exit(f"zaffre.schematics: no schematic for {n!r}")
+    for n in names:
+        if argv[0] == "draw":
+            _write(sch_path(n), draw(n))
+        else:
+            _write(cdl_path(n), netlist(n))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
