@@ -25,6 +25,10 @@ cells: venv
 views: venv
 	$(PY) -m zaffre.flow.views
 
+# Magic's LEF, published beside each layout (committed)
+lef: views
+	$(PY) -m zaffre.flow.lef
+
 -include mk/*.mk
 
 # Sign-off never rewrites a committed view: it derives into build/ and compares.

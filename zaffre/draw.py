@@ -32,17 +32,18 @@ def frame(cell: Cell):
         for k in range(cell.sites):
             x = T.SITE_W * k + T.SITE_W / 2
             cell.add("viali", x - HC, y - HC, x + HC, y + HC)
-        cell.port(name, "metal1", 0, y - hr, w, y + hr, "inout", use)
+        cell.port(name, "metal1", 0, y - hr, w, y + hr, "bidirectional", use, "abutment")
     # nwell runs past both side edges, as the rails do past the top, so a
     # tap at a row end still encloses its ntap by difftap.10
     cell.add("nwell", -T.NWELL_OVER, T.NWELL_Y0, w + T.NWELL_OVER, T.NWELL_Y1)
-    cell.port("VPB", "nwell", 0, T.NWELL_Y0, w, T.NWELL_Y1, "inout", "power")
+    cell.port("VPB", "nwell", 0, T.NWELL_Y0, w, T.NWELL_Y1, "bidirectional", "power")
     cell.add("pwell", 0, 0, w, T.NWELL_Y0)
-    cell.port("VNB", "pwell", 0, 0, w, T.NWELL_Y0, "inout", "ground")
+    cell.port("VNB", "pwell", 0, 0, w, T.NWELL_Y0, "bidirectional", "ground")
     for net, y, tw in T.MET2_TRACKS:
         cell.add("metal2", 0, y - tw / 2, w, y + tw / 2)
-        use = "power" if net == "VPC" else "clock"
-        cell.port(net, "metal2", 0, y - tw / 2, w, y + tw / 2, "input", use)
+        # VPC is a supply (the power clock); PRE and DIS are phase clocks
+        use, cls = ("power", "bidirectional") if net == "VPC" else ("clock", "input")
+        cell.port(net, "metal2", 0, y - tw / 2, w, y + tw / 2, cls, use, "abutment")
 
 
 def cuts(y0: float, y1: float, pitch_space: float, enc: float):

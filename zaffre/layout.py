@@ -41,8 +41,9 @@ class Port:
     name: str
     layer: str
     rect: tuple          # internal units
-    cls: str             # input | output | inout
+    cls: str             # input | output | bidirectional
     use: str             # signal | power | ground | clock
+    shape: str = ""      # "abutment" for shapes that join by abutment
 
 
 @dataclass
@@ -67,9 +68,9 @@ class Cell:
         self.shapes.setdefault(layer, []).append(r)
         return r
 
-    def port(self, name, layer, x1, y1, x2, y2, cls="input", use="signal"):
+    def port(self, name, layer, x1, y1, x2, y2, cls="input", use="signal", shape=""):
         r = (u(x1), u(y1), u(x2), u(y2))
-        self.ports.append(Port(name, layer, r, cls, use))
+        self.ports.append(Port(name, layer, r, cls, use, shape))
 
     def to_mag(self) -> str:
         w = u(self.width)
@@ -84,7 +85,7 @@ class Cell:
         for i, p in enumerate(self.ports, 1):
             a, b, c, d = p.rect
             out.append(f"flabel {p.layer} s {a} {b} {c} {d} 0 FreeSans 100 0 0 0 {p.name}")
-            out.append(f"port {i} nsew {p.use} {p.cls}")
+            out.append(f"port {i} nsew {p.use} {p.cls}" + (f" {p.shape}" if p.shape else ""))
         out.append("<< properties >>")
         out.append("string LEFclass " + self.lef_class)
         out.append(f"string FIXED_BBOX 0 0 {w} {h}")

@@ -97,19 +97,19 @@ rect 0 516 552 572
 rect 0 666 552 762
 << labels >>
 flabel metal1 s 0 -48 552 48 0 FreeSans 100 0 0 0 VGND
-port 1 nsew ground inout
+port 1 nsew ground bidirectional abutment
 flabel metal1 s 0 1040 552 1136 0 FreeSans 100 0 0 0 VPWR
-port 2 nsew power inout
+port 2 nsew power bidirectional abutment
 flabel nwell s 0 500 552 1126 0 FreeSans 100 0 0 0 VPB
-port 3 nsew power inout
+port 3 nsew power bidirectional
 flabel pwell s 0 0 552 500 0 FreeSans 100 0 0 0 VNB
-port 4 nsew ground inout
+port 4 nsew ground bidirectional
 flabel metal2 s 0 346 552 402 0 FreeSans 100 0 0 0 DIS
-port 5 nsew clock input
+port 5 nsew clock input abutment
 flabel metal2 s 0 516 552 572 0 FreeSans 100 0 0 0 PRE
-port 6 nsew clock input
+port 6 nsew clock input abutment
 flabel metal2 s 0 666 552 762 0 FreeSans 100 0 0 0 VPC
-port 7 nsew power input
+port 7 nsew power bidirectional abutment
 flabel locali s 75 324 109 462 0 FreeSans 100 0 0 0 A
 port 8 nsew signal input
 flabel locali s 167 76 201 1012 0 FreeSans 100 0 0 0 Y

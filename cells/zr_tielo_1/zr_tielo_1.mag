@@ -71,19 +71,19 @@ rect 0 516 368 572
 rect 0 666 368 762
 << labels >>
 flabel metal1 s 0 -48 368 48 0 FreeSans 100 0 0 0 VGND
-port 1 nsew ground inout
+port 1 nsew ground bidirectional abutment
 flabel metal1 s 0 1040 368 1136 0 FreeSans 100 0 0 0 VPWR
-port 2 nsew power inout
+port 2 nsew power bidirectional abutment
 flabel nwell s 0 500 368 1126 0 FreeSans 100 0 0 0 VPB
-port 3 nsew power inout
+port 3 nsew power bidirectional
 flabel pwell s 0 0 368 500 0 FreeSans 100 0 0 0 VNB
-port 4 nsew ground inout
+port 4 nsew ground bidirectional
 flabel metal2 s 0 346 368 402 0 FreeSans 100 0 0 0 DIS
-port 5 nsew clock input
+port 5 nsew clock input abutment
 flabel metal2 s 0 516 368 572 0 FreeSans 100 0 0 0 PRE
-port 6 nsew clock input
+port 6 nsew clock input abutment
 flabel metal2 s 0 666 368 762 0 FreeSans 100 0 0 0 VPC
-port 7 nsew power input
+port 7 nsew power bidirectional abutment
 flabel locali s 259 243 293 672 0 FreeSans 100 0 0 0 LO
 port 8 nsew signal output
 << properties >>
