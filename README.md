@@ -1,0 +1,43 @@
+# zaffre-rail
+
+A SKY130 (sky130A) standard-cell library, built as a study: which XOR2/XNOR2
+topology leaks least through its supply current once laid out and extracted,
+and what that costs in area, energy and yield margin. `../shared/SPEC.md` is the
+product; the issues say what is being built.
+
+## Two commands
+
+```
+make        # build: regenerate every cell's layout, derive GDS/LEF/netlists,
+            # characterize at tt and ss into Liberty, Verilog models,
+            # datasheets and the report
+make test   # sign-off: DRC, LVS, margin, simulation, Liberty, block P&R
+```
+
+Each sets up `.venv` (Python 3.11, pinned in `requirements.txt`) on first use.
+The machine needs magic, netgen, ngspice, klayout, openroad, sta, xschem and
+iverilog on PATH and the kit in `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+`make bench` times every build and sign-off step on this machine.
+
+## Where things are
+
+| path | what |
+|---|---|
+| `zaffre/rules.py` | the rule table: kit rule, kit minimum, our relaxed value |
+| `zaffre/template.py` | the row: 16 x 0.34 um tracks, SITE `zr_site` 0.46 x 5.44, rails, met2 VPC/PRE/DIS |
+| `zaffre/draw.py`, `zaffre/cells.py` | drawing primitives, and one recipe per cell |
+| `zaffre/functions.py` | every cell's logic function |
+| `zaffre/flow/` | Magic views, DRC, margin check, LVS, LEF, block |
+| `zaffre/char/` | ngspice benches and the Liberty writer |
+| `cells/<cell>/` | every view of one cell side by side: `.mag`, `.lef`, `.v`, datasheet |
+| `schematics/` | xschem `.sch` per cell and the CDL netlisted from it |
+| `lib/` | Liberty, `zaffre_rail__tt_025C_1v80.lib`, `zaffre_rail__ss_100C_1v60.lib` |
+| `tcl/` | Magic and OpenROAD scripts |
+| `tests/` | sign-off tests; `tests/cases/` inputs we wrote, `tests/fixtures/` taken from elsewhere |
+| `build/` | everything generated and not committed (GDS, extraction, raw, DEF) |
+
+## Make targets
+
+`cells` (regenerate `.mag`), `views` (GDS, LEF, LVS and R+C netlists in
+`build/views/`), `drc`, `margin`, `lvs`, `lef`, `lib`, `verilog`,
+`datasheets`, `block`, `report`, `test`, `bench`, `clean`.
