@@ -151,14 +151,45 @@ def netgen(wd, cell, lay, sch):
     if "Circuits match uniquely." not in text:
         final = re.findall(r"^Final result: (.*)$", text, re.M)
         errs.append("netgen: " + (final[-1] if final else "no final result"))
+        errs += _pin_rows(text)
     if top.get("devices") and top["devices"][0] != top["devices"][1]:
         errs.append(f"device counts differ: layout {top['devices'][0]} schematic {top['devices'][1]}")
     if top.get("badnets"):
-        errs.append(f"{len(top['badnets'])} bad net group(s)")
+        errs.append(f"{len(top['badnets'])} bad net group(s): " + _badnets(top["badnets"]))
     if top.get("badelements"):
         errs.append(f"{len(top['badelements'])} bad element group(s)")
     if top.get("properties") or "Property errors were found" in text:
         errs.append("property errors: " + _props(top.get("properties", [])))
+    return errs
+
+
+def _badnets(groups):
+    """Net names netgen could not pair, e.g. 'layout {a_1#, HI} vs schematic {HI}'."""
+    parts = []
+    for g in groups:
+        try:
+            sides = ["{" + ", ".join(n[0] for n in side if not n[0].startswith("(")) + "}"
+                     for side in g]
+            parts.append(f"layout {sides[0]} vs schematic {sides[1]}")
+        except (TypeError, IndexError):
+            parts.append(json.dumps(g)[:160])
+    return "; ".join(parts)
+
+
+def _pin_rows(text):
+    """Pins netgen could not pair, from the last 'Subcircuit pins' table."""
+    table = text.rsplit("Subcircuit pins:", 1)
+    if len(table) < 2:
+        return []
+    errs = []
+    for ln in table[1].splitlines()[3:]:
+        if "|" not in ln:
+            break
+        a, b = (x.strip() for x in ln.split("|", 1))
+        if a.startswith("(no") and not b.startswith("("):
+            errs.append(f"schematic pin {b} has no layout pin {a}")
+        elif b.startswith("(no") and not a.startswith("("):
+            errs.append(f"layout pin {a} has no schematic pin {b}")
     return errs
 
 
@@ -216,6 +247,7 @@ def lvs_cell(cell) -> Result:
 
 def extract(cell, mag_dir, wd) -> str:
     """Extract <mag_dir>/<cell>.mag for LVS in wd; returns the netlist path."""
+    os.makedirs(wd, exist_ok=True)
     magic.stage_mags(wd, [cell], src_dir=mag_dir)
     magic.run(wd, f"set cell {cell}\nsource {EXTRACT_TCL}")
     out = os.path.join(wd, cell + "_lvs.spice")
