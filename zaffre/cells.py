@@ -16,7 +16,7 @@ class UnknownCell(KeyError):
         return f"unknown cell {self.args[0]!r}; known: {', '.join(sorted(RECIPES))}"
 
 
-def stage(cell, c0, k, inp, out, wn=WN, wp=WP):
+def stage(cell, c0, k, inp, out, wn=WN, wp=WP, pad_yb=PAD_YB):
     """A static inverter stage of k fingers starting at contact column c0.
     Sources on even columns, drains on odd; the input pad on column c0."""
     nli = D.island(cell, "n", c0, c0 + k, wn)
@@ -35,9 +35,9 @@ def stage(cell, c0, k, inp, out, wn=WN, wp=WP):
             drains.append(c)
     if len(drains) > 1:
         D.li_h(cell, D.col_x(drains[0]), D.col_x(drains[-1]), BAR_Y)
-    pad = D.poly_pad(cell, D.col_x(c0), PAD_YB)
+    pad = D.poly_pad(cell, D.col_x(c0), pad_yb)
     D.poly_h(cell, pad[0] - D.PAD_ENC, D.gate_x(c0 + k - 1) + D.GATE_L / 2,
-             PAD_YB - D.PAD_ENC1, PAD_YB + D.PAD_H + D.PAD_ENC1)
+             pad_yb - D.PAD_ENC1, pad_yb + D.PAD_H + D.PAD_ENC1)
     return pad, drains
 
 
@@ -167,6 +167,104 @@ def fill(name, sites):
     return cell
 
 
+def xor2(name, out="xor", drive=1):
+    """Static XOR2 as NOR2 + AOI21 (Y = !(A.B + !(A+B))), 10 transistors,
+    stacks of two; XNOR2 is its dual, NAND2 + OAI21, drawn as the same plan
+    with the rows' kinds swapped and the middle mirrored.
+
+    Columns 0-2 hold the first stage, 4-7 the second (gate order n, B, A so
+    the first stage's output sits next to the gate it drives).  A and B each
+    reach two gates that no poly path can join, so each crosses on met1.
+
+    Drive 2 is the complementary core followed by a two-finger inverter on
+    columns 9-11 (14 transistors): the core keeps its x1 devices and only the
+    inverter sees the load."""
+    cell = Cell(name, 9 if drive == 1 else 13)
+    D.frame(cell)
+    flip = (out == "xnor") != (drive == 2)
+    P, S = ("p", "n") if flip else ("n", "p")        # P: the row with the parallel pair
+    mid = D.band("n", WN)[1] + D.band("p", WP)[0]     # mirror line of the middle region
+    W = {"n": WN, "p": WP}
+
+    def my(y):
+        return round(mid - y, 6) if flip else y
+
+    def lv(x, y0, y1):
+        return D.li_v(cell, x, *sorted((my(y0), my(y1))))
+
+    def lh(x0, x1, y):
+        D.li_h(cell, x0, x1, my(y))
+
+    def poly(x0, x1, y0, y1):
+        a, b = sorted((my(y0), my(y1)))
+        cell.add("poly", x0, a, x1, b)
+
+    def pad_yb(yb):
+        return round(mid - yb - D.PAD_H, 6) if flip else yb
+
+    def to_mid(kind, c, li, y):
+        """li from a row's contacts into the middle, to y (plan coordinates)."""
+        x, y = D.col_x(c), my(y)
+        D.li_v(cell, x, li[0], y) if kind == "n" else D.li_v(cell, x, y, li[1])
+
+    X = D.col_x
+    li = {P: D.island(cell, P, 0, 2, W[P]), S: D.island(cell, S, 0, 2, W[S], contacts={0, 2})}
+    li2 = {P: D.island(cell, P, 4, 7, W[P], contacts={4, 5, 7}), S: D.island(cell, S, 4, 7, W[S])}
+    ny0 = D.band("n", WN)[0] - D.ENDCAP
+    py1 = D.band("p", WP)[1] + D.ENDCAP
+    for g in (0, 1, 4, 5, 6):
+        D.gate(cell, g, ny0, py1)
+    for c in (0, 2):
+        D.rail_strap(cell, P, c, li[P][c])
+    D.rail_strap(cell, S, 0, li[S][0])
+    for c in (4, 7):
+        D.rail_strap(cell, P, c, li2[P][c])
+    D.rail_strap(cell, S, 6, li2[S][6])
+    # first-stage output: P column 1 and S column 2 meet near the S row,
+    # then drop down column 3 to the pad of gate 4
+    to_mid(P, 1, li[P][1], 3.685)
+    to_mid(S, 2, li[S][2], 3.515)
+    lh(X(1), X(3), 3.60)
+    lv(X(3), 1.42, 3.685)
+    # output: S column 4 down to a jog over to P column 5
+    to_mid(S, 4, li2[S][4], 1.265)
+    lh(X(4), X(5), 1.35)
+    to_mid(P, 5, li2[P][5], 1.435)
+    # the S-row internal node: columns 5 and 7
+    to_mid(S, 5, li2[S][5], 3.665)
+    to_mid(S, 7, li2[S][7], 3.665)
+    lh(X(5), X(7), 3.75)
+    # input pads: A low, B high (plan coordinates); gate 4's pad on column 3
+    pads = {}
+    for net, x, yb in (("A", X(0), 1.50), ("A", X(7), 1.50), ("B", X(2), 2.53),
+                       ("B", D.gate_x(5), 2.53), ("n", X(3), 1.50)):
+        r = D.poly_pad(cell, x, pad_yb(yb))
+        pads.setdefault(net, []).append((x, r))
+    lo, hi = 1.42, 1.42 + D.PAD_H + 2 * D.PAD_ENC1
+    poly(X(0) - D.HC - D.PAD_ENC, D.gate_x(0) + D.GATE_L / 2, lo, hi)
+    poly(D.gate_x(6) - D.GATE_L / 2, X(7) + D.HC + D.PAD_ENC, lo, hi)
+    poly(X(3) - D.HC - D.PAD_ENC, D.gate_x(4) + D.GATE_L / 2, lo, lo + 0.25)
+    poly(D.gate_x(1) - D.GATE_L / 2, X(2) + D.HC + D.PAD_ENC, lo + 1.03, hi + 1.03)
+    for net, yb, yc in (("A", 1.50, 1.775), ("B", 2.53, 2.795)):
+        xs = [x for x, _ in pads[net]]
+        for x in xs:
+            D.mcon_pad(cell, x, pad_yb(yb))
+        D.m1_h(cell, xs[0], xs[-1], my(yc))
+    cell.port("A", "locali", *pads["A"][0][1], "input")
+    cell.port("B", "locali", *pads["B"][0][1], "input")
+    y0, y1 = sorted((my(1.265), li2[S][4][1] if S == "p" else li2[S][4][0]))
+    if drive == 1:
+        cell.port("Y", "locali", X(4) - D.LI_W / 2, y0, X(4) + D.LI_W / 2, y1, "output")
+        return cell
+    # the core output rides met1 over the B pad to the inverter's pad
+    ipad, drains = stage(cell, 9, 2, "core", "Y", pad_yb=pad_yb(3.06))
+    D.mcon_pad(cell, X(4), pad_yb(3.20))
+    D.mcon_pad(cell, X(9), pad_yb(3.06))
+    D.m1_h(cell, X(4), X(9), my(3.40))
+    _out_port(cell, "Y", drains[0])
+    return cell
+
+
 RECIPES = {
     "zr_inv_1": lambda: inv("zr_inv_1", 3, 1),
     "zr_inv_4": lambda: inv("zr_inv_4", 6, 4),
@@ -179,6 +277,10 @@ RECIPES = {
     "zr_fill_2": lambda: fill("zr_fill_2", 2),
     "zr_fill_4": lambda: fill("zr_fill_4", 4),
     "zr_decap_4": lambda: decap("zr_decap_4", 4),
+    "zr_xor2_1": lambda: xor2("zr_xor2_1", "xor"),
+    "zr_xnor2_1": lambda: xor2("zr_xnor2_1", "xnor"),
+    "zr_xor2_2": lambda: xor2("zr_xor2_2", "xor", 2),
+    "zr_xnor2_2": lambda: xor2("zr_xnor2_2", "xnor", 2),
 }
 
 

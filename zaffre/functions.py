@@ -17,6 +17,10 @@ FUNCTIONS = {
     "zr_fill_2": dict(inputs=[], outputs={}),
     "zr_fill_4": dict(inputs=[], outputs={}),
     "zr_decap_4": dict(inputs=[], outputs={}),
+    "zr_xor2_1": dict(inputs=["A", "B"], outputs={"Y": "A ^ B"}),
+    "zr_xor2_2": dict(inputs=["A", "B"], outputs={"Y": "A ^ B"}),
+    "zr_xnor2_1": dict(inputs=["A", "B"], outputs={"Y": "not (A ^ B)"}),
+    "zr_xnor2_2": dict(inputs=["A", "B"], outputs={"Y": "not (A ^ B)"}),
 }
 
 

@@ -55,6 +55,22 @@ def inverter(a, y, k, wn=WN, wp=WP):
            [Fet("p", y, a, "VPWR", wp) for _ in range(k)]
 
 
+def nor2_aoi21(a, b, y, n="n", z="z", y1="y1"):
+    """Static XOR2: n = NOR(A, B); Y = AOI21(A.B, n)."""
+    return [Fet("n", n, a, "VGND", WN), Fet("n", n, b, "VGND", WN),
+            Fet("p", "x", a, "VPWR", WP), Fet("p", n, b, "x", WP),
+            Fet("n", y1, a, "VGND", WN), Fet("n", y, b, y1, WN), Fet("n", y, n, "VGND", WN),
+            Fet("p", z, a, "VPWR", WP), Fet("p", z, b, "VPWR", WP), Fet("p", y, n, z, WP)]
+
+
+def nand2_oai21(a, b, y, m="m", z="z", y1="y1"):
+    """Static XNOR2: m = NAND(A, B); Y = OAI21(A+B, m)."""
+    return [Fet("p", m, a, "VPWR", WP), Fet("p", m, b, "VPWR", WP),
+            Fet("n", "x", a, "VGND", WN), Fet("n", m, b, "x", WN),
+            Fet("p", y1, a, "VPWR", WP), Fet("p", y, b, y1, WP), Fet("p", y, m, "VPWR", WP),
+            Fet("n", z, a, "VGND", WN), Fet("n", z, b, "VGND", WN), Fet("n", y, m, z, WN)]
+
+
 TABLE = {
     "zr_inv_1": Schematic(["A"], ["Y"], inverter("A", "Y", 1)),
     "zr_inv_4": Schematic(["A"], ["Y"], inverter("A", "Y", 4)),
@@ -70,6 +86,11 @@ TABLE = {
     "zr_fill_1": Schematic([], []),
     "zr_fill_2": Schematic([], []),
     "zr_fill_4": Schematic([], []),
+    "zr_xor2_1": Schematic(["A", "B"], ["Y"], nor2_aoi21("A", "B", "Y")),
+    "zr_xnor2_1": Schematic(["A", "B"], ["Y"], nand2_oai21("A", "B", "Y")),
+    # x2: the complementary core and a two-finger inverter
+    "zr_xor2_2": Schematic(["A", "B"], ["Y"], nand2_oai21("A", "B", "c") + inverter("c", "Y", 2)),
+    "zr_xnor2_2": Schematic(["A", "B"], ["Y"], nor2_aoi21("A", "B", "c") + inverter("c", "Y", 2)),
 }
 
 

@@ -1,0 +1,232 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 500 1234 1126
+<< pwell >>
+rect 0 0 1196 500
+<< ndiff >>
+rect 63 80 305 210
+rect 431 80 765 210
+rect 891 80 1133 210
+<< pdiff >>
+rect 63 808 305 1008
+rect 431 808 765 1008
+rect 891 808 1133 1008
+<< poly >>
+rect 65 596 119 734
+rect 65 596 153 734
+rect 123 50 153 1038
+rect 215 50 245 1038
+rect 215 390 303 528
+rect 249 390 303 528
+rect 341 596 395 734
+rect 341 684 521 734
+rect 491 50 521 1038
+rect 571 390 625 528
+rect 583 50 613 1038
+rect 675 50 705 1038
+rect 675 596 763 734
+rect 709 596 763 734
+rect 893 284 947 422
+rect 893 284 1073 422
+rect 951 50 981 1038
+rect 1043 50 1073 1038
+<< scnmos >>
+rect 123 80 153 210
+rect 215 80 245 210
+rect 491 80 521 210
+rect 583 80 613 210
+rect 675 80 705 210
+rect 951 80 981 210
+rect 1043 80 1073 210
+<< scpmos >>
+rect 123 808 153 1008
+rect 215 808 245 1008
+rect 491 808 521 1008
+rect 583 808 613 1008
+rect 675 808 705 1008
+rect 951 808 981 1008
+rect 1043 808 1073 1008
+<< ndiffc >>
+rect 75 92 109 126
+rect 75 164 109 198
+rect 259 92 293 126
+rect 259 164 293 198
+rect 443 92 477 126
+rect 443 164 477 198
+rect 535 92 569 126
+rect 535 164 569 198
+rect 627 92 661 126
+rect 627 164 661 198
+rect 719 92 753 126
+rect 719 164 753 198
+rect 903 92 937 126
+rect 903 164 937 198
+rect 995 92 1029 126
+rect 995 164 1029 198
+rect 1087 92 1121 126
+rect 1087 164 1121 198
+<< pdiffc >>
+rect 75 854 109 888
+rect 75 926 109 960
+rect 167 854 201 888
+rect 167 926 201 960
+rect 259 854 293 888
+rect 259 926 293 960
+rect 443 854 477 888
+rect 443 926 477 960
+rect 535 854 569 888
+rect 535 926 569 960
+rect 719 854 753 888
+rect 719 926 753 960
+rect 903 854 937 888
+rect 903 926 937 960
+rect 995 854 1029 888
+rect 995 926 1029 960
+rect 1087 854 1121 888
+rect 1087 926 1121 960
+<< polycont >>
+rect 75 612 109 646
+rect 75 684 109 718
+rect 259 406 293 440
+rect 259 478 293 512
+rect 351 612 385 646
+rect 351 684 385 718
+rect 581 406 615 440
+rect 581 478 615 512
+rect 719 612 753 646
+rect 719 684 753 718
+rect 903 300 937 334
+rect 903 372 937 406
+<< locali >>
+rect 0 -34 1196 34
+rect 0 1054 1196 1122
+rect 75 0 109 214
+rect 75 76 109 214
+rect 75 596 109 734
+rect 75 838 109 976
+rect 75 838 109 1088
+rect 167 281 201 976
+rect 167 281 385 315
+rect 167 838 201 976
+rect 259 76 293 214
+rect 259 76 293 315
+rect 259 390 293 528
+rect 259 838 293 976
+rect 259 838 293 1088
+rect 351 281 385 734
+rect 351 596 385 734
+rect 443 76 477 214
+rect 443 76 477 765
+rect 443 731 569 765
+rect 443 838 477 976
+rect 443 838 477 1088
+rect 535 76 569 214
+rect 535 76 569 285
+rect 535 251 753 285
+rect 535 731 569 976
+rect 535 838 569 976
+rect 581 390 615 528
+rect 627 0 661 214
+rect 627 76 661 214
+rect 719 76 753 214
+rect 719 76 753 285
+rect 719 596 753 734
+rect 719 838 753 976
+rect 719 838 753 1088
+rect 903 0 937 214
+rect 903 76 937 214
+rect 903 284 937 422
+rect 903 838 937 976
+rect 903 838 937 1088
+rect 995 76 1029 214
+rect 995 76 1029 976
+rect 995 838 1029 976
+rect 1087 0 1121 214
+rect 1087 76 1121 214
+rect 1087 838 1121 976
+rect 1087 838 1121 1088
+<< viali >>
+rect 29 -17 63 17
+rect 29 1071 63 1105
+rect 75 612 109 646
+rect 75 684 109 718
+rect 121 -17 155 17
+rect 121 1071 155 1105
+rect 213 -17 247 17
+rect 213 1071 247 1105
+rect 259 406 293 440
+rect 259 478 293 512
+rect 305 -17 339 17
+rect 305 1071 339 1105
+rect 397 -17 431 17
+rect 397 1071 431 1105
+rect 443 272 477 306
+rect 443 344 477 378
+rect 489 -17 523 17
+rect 489 1071 523 1105
+rect 581 -17 615 17
+rect 581 406 615 440
+rect 581 478 615 512
+rect 581 1071 615 1105
+rect 673 -17 707 17
+rect 673 1071 707 1105
+rect 719 612 753 646
+rect 719 684 753 718
+rect 765 -17 799 17
+rect 765 1071 799 1105
+rect 857 -17 891 17
+rect 857 1071 891 1105
+rect 903 300 937 334
+rect 903 372 937 406
+rect 949 -17 983 17
+rect 949 1071 983 1105
+rect 1041 -17 1075 17
+rect 1041 1071 1075 1105
+rect 1133 -17 1167 17
+rect 1133 1071 1167 1105
+<< metal1 >>
+rect 0 -48 1196 48
+rect 0 1040 1196 1136
+rect 69 600 115 730
+rect 69 646 759 680
+rect 253 394 299 524
+rect 253 442 621 476
+rect 437 260 483 390
+rect 437 321 943 355
+rect 575 394 621 524
+rect 713 600 759 730
+rect 897 288 943 418
+<< metal2 >>
+rect 0 346 1196 402
+rect 0 516 1196 572
+rect 0 666 1196 762
+<< labels >>
+flabel metal1 s 0 -48 1196 48 0 FreeSans 100 0 0 0 VGND
+port 1 nsew ground bidirectional abutment
+flabel metal1 s 0 1040 1196 1136 0 FreeSans 100 0 0 0 VPWR
+port 2 nsew power bidirectional abutment
+flabel nwell s 0 500 1196 1126 0 FreeSans 100 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel pwell s 0 0 1196 500 0 FreeSans 100 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel metal2 s 0 346 1196 402 0 FreeSans 100 0 0 0 DIS
+port 5 nsew clock input abutment
+flabel metal2 s 0 516 1196 572 0 FreeSans 100 0 0 0 PRE
+port 6 nsew clock input abutment
+flabel metal2 s 0 666 1196 762 0 FreeSans 100 0 0 0 VPC
+port 7 nsew power bidirectional abutment
+flabel locali s 75 596 109 734 0 FreeSans 100 0 0 0 A
+port 8 nsew signal input
+flabel locali s 259 390 293 528 0 FreeSans 100 0 0 0 B
+port 9 nsew signal input
+flabel locali s 995 76 1029 1012 0 FreeSans 100 0 0 0 Y
+port 10 nsew signal output
+<< properties >>
+string LEFclass CORE
+string FIXED_BBOX 0 0 1196 1088
+string LEFsite zr_site
+string LEFsymmetry X Y
+<< end >>
