@@ -35,5 +35,9 @@ lef: views
 test: venv views
 	$(PY) -m pytest -n $(JOBS) -q tests
 
+# Wall time of every step on this machine (build/bench.md)
+bench: venv
+	$(PY) -m zaffre.bench
+
 clean:
 	rm -rf build
