@@ -137,3 +137,22 @@ def poly_pad(cell: Cell, x: float, yb: float):
 
 def poly_h(cell: Cell, x0: float, x1: float, y0: float, y1: float):
     cell.add("poly", min(x0, x1), y0, max(x0, x1), y1)
+
+
+M1_ENC, M1_ENC1 = R.v("m1.4"), R.v("m1.5")
+
+
+def mcon_pad(cell: Cell, x: float, yb: float):
+    """Two stacked mcons over a pad's li (same pitch as its poly contacts) and
+    the met1 around them.  Returns the met1 rect."""
+    for k in range(2):
+        y = yb + k * (C + R.v("ct.2"))
+        cell.add("viali", x - HC, y, x + HC, y + C)
+    r = (x - HC - M1_ENC, yb - M1_ENC1, x + HC + M1_ENC, yb + 2 * C + R.v("ct.2") + M1_ENC1)
+    cell.add("metal1", *r)
+    return r
+
+
+def m1_h(cell: Cell, x0: float, x1: float, yc: float):
+    w = R.v("m1.1")
+    cell.add("metal1", min(x0, x1) - HC - M1_ENC, yc - w / 2, max(x0, x1) + HC + M1_ENC, yc + w / 2)

@@ -10,6 +10,7 @@ import klayout.db as db
 
 from .. import cells
 from .. import rules as R
+from .. import template as T
 from ..layout import UNIT
 from . import views
 
@@ -101,7 +102,8 @@ def two_fit(length_um: float, enc: float, space: float, cut: float) -> bool:
 def single_cuts(g: dict):
     """Nodes that hold one contact where two would fit.  A node is a
     source/drain region (diff minus gates), a poly shape, or a met1 shape off
-    the rails; its long side decides whether two cuts fit."""
+    the rails; its long side decides whether two cuts fit.  (A rail holds one
+    mcon per site by design: it is a supply, not a signal node.)"""
     out = []
     cut, enc_d = R.v("licon.1"), R.v("licon.5a")
     sd = (g["diff"] - g["poly"])
@@ -109,8 +111,11 @@ def single_cuts(g: dict):
             (sd, "diff", enc_d, g["licon"], R.v("licon.2")),
             (g["tap"], "tap", enc_d, g["licon"], R.v("licon.2")),
             (g["poly"], "poly", R.v("licon.8"), g["licon"], R.v("licon.2")),
+            (g["met1"], "met1", R.v("m1.4"), g["mcon"], R.v("ct.2")),
     ):
         for p in region.each():
+            if label == "met1" and _is_rail(p):
+                continue
             pr = db.Region(p)
             n = (cuts & pr).count()
             if n == 1:
@@ -118,6 +123,12 @@ def single_cuts(g: dict):
                 if two_fit(max(b.width(), b.height()) * 0.001, enc, space, cut):
                     out.append(("double", f"{label} node at {b.center()} holds one contact where two fit"))
     return out
+
+
+def _is_rail(p) -> bool:
+    b = p.bbox()
+    h = round(T.HEIGHT / 0.001)
+    return b.bottom <= 0 <= b.top or b.bottom <= h <= b.top
 
 
 def check(gds: str):
