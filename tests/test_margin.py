@@ -45,3 +45,12 @@ def test_single_contact_where_two_fit_fails(monkeypatch):
     monkeypatch.setattr(draw, "cuts", lambda *a: real(*a)[:1])
     rules = {r for r, _ in margin.check(_gds_of(cells.build("zr_inv_1"), "single"))}
     assert "double" in rules
+
+
+def test_single_mcon_on_a_met1_signal_node_fails():
+    cell = cells.build("zr_xor2_1")
+    rail_free = [r for r in cell.shapes["viali"] if 100 < r[1] < 900]   # off both rails
+    assert len(rail_free) >= 2
+    cell.shapes["viali"].remove(rail_free[0])
+    found = [m for r, m in margin.check(_gds_of(cell, "mcon")) if r == "double"]
+    assert any(m.startswith("met1") for m in found), found
