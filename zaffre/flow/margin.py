@@ -100,7 +100,7 @@ def two_fit(length_um: float, enc: float, space: float, cut: float) -> bool:
 
 
 def single_cuts(g: dict):
-    """Nodes that hold one contact where two would fit.  A node is a
+    """Contacts without a partner on a node where two fit.  A node is a
     source/drain region (diff minus gates), a poly shape, or a met1 shape off
     the rails; its long side decides whether two cuts fit.  (A rail holds one
     mcon per site by design: it is a supply, not a signal node.)"""
@@ -116,12 +116,16 @@ def single_cuts(g: dict):
         for p in region.each():
             if label == "met1" and _is_rail(p):
                 continue
-            pr = db.Region(p)
-            n = (cuts & pr).count()
-            if n == 1:
-                b = p.bbox()
-                if two_fit(max(b.width(), b.height()) * 0.001, enc, space, cut):
-                    out.append(("double", f"{label} node at {b.center()} holds one contact where two fit"))
+            b = p.bbox()
+            if not two_fit(max(b.width(), b.height()) * 0.001, enc, space, cut):
+                continue
+            # each cut needs a partner on the same node one pitch away: a node
+            # joined at two places must be doubled at both
+            centres = [c.bbox().center() for c in (cuts & db.Region(p)).each()]
+            reach = round((cut + space) / 0.001) + 1
+            for c in centres:
+                if not any(o != c and c.distance(o) <= reach for o in centres):
+                    out.append(("double", f"{label} node at {b.center()}: contact at {c} has no partner"))
     return out
 
 
