@@ -18,6 +18,7 @@ def write_atomic(path: str, text: str):
     try:
         with os.fdopen(fd, "w") as f:
             f.write(text)
+        os.chmod(tmp, 0o644)        # mkstemp makes 0600; views are shared files
         os.replace(tmp, path)
     except BaseException:
         os.unlink(tmp)

@@ -13,7 +13,7 @@ def site_lef() -> str:
         'DIVIDERCHAR "/" ;',
         f"SITE {T.SITE}",
         "  CLASS CORE ;",
-        # Y only: flipped rows share rails, cells never rotate about X
+        # as the kit's unithd site; the cells' own LEF carries X Y for flipped rows
         "  SYMMETRY Y ;",
         f"  SIZE {T.SITE_W:.3f} BY {T.HEIGHT:.3f} ;",
         f"END {T.SITE}",
