@@ -7,12 +7,11 @@ Nothing is measured here: every number is read, so a datasheet can only be
 as right as its sources."""
 import argparse
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from zaffre.functions import FUNCTIONS, states
+from zaffre.functions import FUNCTIONS, evaluate, states
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBS = [Path("lib/zaffre_rail__tt_025C_1v80.lib"), Path("lib/zaffre_rail__ss_100C_1v60.lib")]
@@ -35,7 +34,7 @@ def read_mag(path):
             pins.append(dict(name=w[-1], layer=w[1], index=int(p[1]),
                              use=p[3] if len(p) > 3 else "signal",
                              direction=p[4] if len(p) > 4 else "inout", rect=rect))
-        elif w[:3] == ["string", "FIXED_BBOX"] or w[:2] == ["string", "FIXED_BBOX"]:
+        elif w[:2] == ["string", "FIXED_BBOX"]:
             x0, y0, x1, y1 = (int(v) for v in w[2:6])
             bbox = ((x1 - x0) * GRID, (y1 - y0) * GRID)
     if bbox is None:
@@ -63,14 +62,15 @@ def _unit(lib, key, default):
     if v is None:
         return default
     if isinstance(v, list):  # capacitive_load_unit (1, pf)
-        return f"{'' if float(v[0]) == 1 else v[0]}{v[1]}".replace("pf", "pF").replace("ff", "fF")
+        return f"{'' if float(v[0]) == 1 else v[0]}{_s(v[1])}".replace("pf", "pF").replace("ff", "fF")
     return re.sub(r"^1(?=[a-zA-Z])", "", _s(v))
 
 
 def corner_name(lib):
-    """'tt 25 C 1.80 V' from the library's nominal attributes."""
-    name = _s(lib.args[0])
-    m = re.search(r"__([a-z]+)_", name)
+    """'tt 25 C 1.80 V' from the library's nominal attributes; the process
+    letters from its operating conditions or name."""
+    name = _s(lib.get_attribute("default_operating_conditions") or "") or _s(lib.args[0])
+    m = re.search(r"(?:^|__)([a-z]{2})_\d", name)
     proc = m.group(1) if m else name
     t, v = lib.get_attribute("nom_temperature"), lib.get_attribute("nom_voltage")
     if t is None or v is None:
@@ -151,7 +151,6 @@ def truth_table(cell):
     f = FUNCTIONS[cell]
     cols = f["inputs"] + list(f["outputs"])
     L = ["| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
-    from zaffre.functions import evaluate
     for s in states(cell):
         o = evaluate(cell, s)
         L.append("| " + " | ".join(str(v) for v in list(s.values()) + list(o.values())) + " |")
@@ -232,7 +231,7 @@ def render_png(cell, mag, corners, path):
         ax.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, alpha=0.5,
                                color=colours.get(p["layer"], "grey")))
         if p["layer"] == "locali":  # signal pins: boxed, so tracks do not hide them
-            ax.text((x0 + x1) / 2, (y0 + y1) / 2 + 0.5, p["name"], ha="center", va="center",
+            ax.text((x0 + x1) / 2, (y0 + y1) / 2, p["name"], ha="center", va="center",
                     fontsize=6, bbox=dict(boxstyle="round,pad=0.15", fc="white", lw=0.5))
         else:
             ax.text(x0 + 0.03, (y0 + y1) / 2, p["name"], ha="left", va="center", fontsize=5)
@@ -273,13 +272,14 @@ def units(lib):
 
 
 def write(cell, libs, out):
-    """Datasheet of one cell from parsed libs [(lib, file label)]."""
+    """Datasheet of one cell from parsed libs [(lib, file label)]; None when a
+    cell with inputs is missing from a Liberty file (nothing to print)."""
     mag = read_mag(ROOT / "cells" / cell / f"{cell}.mag")
     corners = []
     for lib, src in libs:
         data = lib_cell(lib, cell)
         if data is None and FUNCTIONS[cell]["inputs"]:
-            raise SystemExit(f"datasheet: {cell} has inputs but is missing from {src}")
+            return None
         corners.append((corner_name(lib), units(lib), data, src))
     d = Path(out) / cell
     d.mkdir(parents=True, exist_ok=True)
@@ -292,16 +292,28 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--lib", action="append", help="Liberty file (repeat); default: lib/ tt and ss")
     ap.add_argument("--out", default=str(ROOT / "cells"))
-    ap.add_argument("cells", nargs="*")
+    ap.add_argument("cells", nargs="*", help="default: every table cell with a .mag")
     a = ap.parse_args(argv)
     paths = [Path(p) for p in a.lib] if a.lib else [ROOT / p for p in LIBS]
-    missing = [str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p) for p in paths if not p.exists()]
+    missing = [str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+               for p in paths if not p.exists()]
     if missing:
         raise SystemExit("datasheet: Liberty file(s) not found: " + ", ".join(missing) +
                          "; build them first (`make lib`) or pass --lib")
     libs = [(load_lib(p), p.name) for p in paths]
-    for cell in a.cells or sorted(FUNCTIONS):
-        print(f"wrote {write(cell, libs, a.out)}")
+    cells = a.cells or [c for c in sorted(FUNCTIONS)
+                        if (ROOT / "cells" / c / f"{c}.mag").exists()]
+    uncharacterised = []
+    for cell in cells:
+        md = write(cell, libs, a.out)
+        if md is None:
+            uncharacterised.append(cell)
+        else:
+            print(f"wrote {md}")
+    if uncharacterised:
+        # The others are written; still fail, a missing page is not a pass.
+        raise SystemExit("datasheet: cells with inputs missing from the Liberty files, "
+                         "no datasheet written: " + " ".join(uncharacterised))
 
 
 if __name__ == "__main__":

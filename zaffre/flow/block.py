@@ -32,7 +32,8 @@ LIBS = [os.path.join(ROOT, "lib", f"zaffre_rail__{c}.lib") for c in ("tt_025C_1v
 TAP = "zr_tap_1"
 FILLS = ["zr_fill_4", "zr_fill_2", "zr_fill_1"]
 DECAPS = ["zr_decap_4"]
-LOGIC = ["zr_inv_1", "zr_inv_4", "zr_buf_2", "zr_buf_8", "zr_tiehi_1", "zr_tielo_1"]
+LOGIC = ["zr_inv_1", "zr_inv_4", "zr_buf_2", "zr_buf_8", "zr_tiehi_1", "zr_tielo_1",
+         "zr_xor2_1", "zr_xor2_2", "zr_xnor2_1", "zr_xnor2_2"]
 CELLS = LOGIC + [TAP] + DECAPS + FILLS
 
 # How each cell's supply and clock-track pins join the block's nets.

@@ -1,10 +1,10 @@
 // Smoke-test block: every logic cell of zaffre_rail at least twice, with
 // fan-out, a tie feeding logic and two chains of mixed drive strength.
 // Power pins are left to the flow's global connections.
-module zr_block (a, b, y0, y1, x0, x1, hi, lo, w, z);
+module zr_block (a, b, y0, y1, x0, x1, hi, lo, w, z, q0, q1);
   input a, b;
-  output y0, y1, x0, x1, hi, lo, w, z;
-  wire n1, n2, n3, n4, n5, n6, n7, t0, t1;
+  output y0, y1, x0, x1, hi, lo, w, z, q0, q1;
+  wire n1, n2, n3, n4, n5, n6, n7, n8, n9, t0, t1;
 
   // chain a: inv_1 -> buf_2 -> inv_4 -> buf_8
   zr_inv_1   u1  (.A(a),  .Y(n1));
@@ -27,4 +27,9 @@ module zr_block (a, b, y0, y1, x0, x1, hi, lo, w, z);
   zr_inv_4   u15 (.A(t0), .Y(w));
   zr_tielo_1 u16 (.LO(t1));
   zr_buf_8   u17 (.A(t1), .X(z));
+  // XOR2/XNOR2 at both drives, fed from both chains
+  zr_xor2_1  u18 (.A(n1), .B(n4), .Y(n8));
+  zr_xnor2_2 u19 (.A(n8), .B(n5), .Y(q0));
+  zr_xnor2_1 u20 (.A(a),  .B(b),  .Y(n9));
+  zr_xor2_2  u21 (.A(n9), .B(n2), .Y(q1));
 endmodule
