@@ -43,7 +43,11 @@ def test_netlist_uses_every_logic_cell():
     assert set(B.LOGIC) <= used, set(B.LOGIC) - used
     # named connections were all read: each instance drives or reads a net
     assert all(conns for _, _, conns in insts)
-    assert len(ports) == 10
+    # every declared input and output is a port the parser kept
+    text = open(B.VERILOG).read()
+    declared = [n.strip() for d in re.findall(r"^\s*(?:input|output)\s+([^;]+);", text, re.M)
+                for n in d.split(",")]
+    assert sorted(ports) == sorted(declared) and declared
 
 
 # ------------------------------------------------------------ OpenROAD
