@@ -9,7 +9,9 @@ JOBS  ?= $(shell nproc)
 .PHONY: all venv cells views drc lvs pex lib lef verilog datasheets block report test bench clean
 # The committed .mag views are regenerated first; everything else derives from them.
 all: cells
-	$(MAKE) views lef lib verilog datasheets report
+	$(MAKE) views
+	$(MAKE) lef lib verilog
+	$(MAKE) datasheets report
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -25,14 +27,22 @@ cells: venv
 views: venv
 	$(PY) -m zaffre.flow.views
 
+# Extraction with R and C is part of the views (build/views/<cell>/<cell>_rc.spice)
+pex: views
+
 # Magic's LEF, published beside each layout (committed)
 lef: views
 	$(PY) -m zaffre.flow.lef
 
 -include mk/*.mk
 
+# The reports: the simple cells beside the kit, and the XOR study
+report: report-simple study
+
 # Sign-off never rewrites a committed view: it derives into build/ and compares.
+# The heavy runs (ngspice, OpenROAD) come first, each parallel inside.
 test: venv views
+	$(MAKE) char energy-sim block
 	$(PY) -m pytest -n $(JOBS) -q tests
 
 # Wall time of every step on this machine (build/bench.md)
