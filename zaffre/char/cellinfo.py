@@ -56,22 +56,39 @@ def max_cap(cell):
 
 
 def arcs(cell, func=None):
-    """One timing arc per (input, output) pair that the input can toggle:
-    (pin, out, side-input state, sense).  The side state is the first in binary
-    order that sensitizes the arc."""
+    """Timing arcs (pin, out, side-input state, sense): for each (input,
+    output) pair one arc per sense the input can have, each at the first side
+    state in binary order that gives it.  A non-unate pair (XOR) gets a
+    positive and a negative arc, as the kit writes it."""
     func = func or cell
     f = FUNCTIONS[func]
     out = []
     for o in f["outputs"]:
         for p in f["inputs"]:
+            seen = set()
             for st in states(func):
                 if st[p]:
                     continue
                 lo = evaluate(func, st)[o]
                 hi = evaluate(func, {**st, p: 1})[o]
-                if lo != hi:
-                    side = {k: v for k, v in st.items() if k != p}
-                    out.append(dict(pin=p, out=o, side=side,
-                                    sense="positive_unate" if hi else "negative_unate"))
-                    break
+                sense = "positive_unate" if hi > lo else "negative_unate"
+                if lo != hi and sense not in seen:
+                    seen.add(sense)
+                    out.append(dict(pin=p, out=o, sense=sense,
+                                    side={k: v for k, v in st.items() if k != p}))
+    return out
+
+
+def merged_rails(cell, ports):
+    """Rails that extraction merged into a well port: {rail: well}.  Magic
+    drops a port that is one net with another and says so in its log; only a
+    short it reported counts, a rail missing for any other reason does not."""
+    log = os.path.join(VIEWS, cell, "magic.log")
+    text = open(log).read() if os.path.exists(log) else ""
+    out = {}
+    for rail, well in (("VPWR", "VPB"), ("VGND", "VNB")):
+        if rail not in ports and well in ports and (
+                f'Ports "{well}" and "{rail}" are electrically shorted' in text or
+                f'Ports "{rail}" and "{well}" are electrically shorted' in text):
+            out[rail] = well
     return out

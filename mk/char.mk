@@ -1,0 +1,14 @@
+# Simulation, function sign-off, Liberty and the kit comparison (zaffre.char).
+#   make char           ngspice, one process per corner -> build/char/<corner>.json
+#   make lib            lib/zaffre_rail__*.lib from those results
+#   make report-simple  reports/simple_cells.md: our inv/buf beside the kit's
+.PHONY: char lib report-simple
+
+char: views
+	OMP_NUM_THREADS=1 $(PY) -m zaffre.char.characterize
+
+lib: char
+	$(PY) -m zaffre.char.liberty
+
+report-simple: views
+	OMP_NUM_THREADS=1 $(PY) -m zaffre.char.report

@@ -1,0 +1,92 @@
+"""The committed Liberty files: equal to the regenerated ones, one arc per
+cell within 10 % of a fresh simulation between grid points, readable by
+liberty-parser and OpenSTA.  Needs `make char` (build/char/<corner>.json)."""
+import json
+import os
+import re
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from zaffre.char import liberty, signoff
+from zaffre.char.characterize import OUT
+from zaffre.char.corners import CORNERS
+from zaffre.functions import FUNCTIONS
+
+CORNER_LIST = sorted(CORNERS)
+
+
+def results(corner):
+    path = os.path.join(OUT, f"{corner}.json")
+    if not os.path.exists(path):
+        pytest.fail(f"{path} missing: run `make char` first")
+    with open(path) as f:
+        return json.load(f)
+
+
+def committed(corner):
+    with open(liberty.lib_path(corner)) as f:
+        return f.read()
+
+
+def halve_table(text, cell, table):
+    """A copy of `text` with every value of `cell`'s first `table` halved."""
+    start = text.index(f'cell ("{cell}")')
+    t = text.index(f'{table} ("', start)
+    v0 = text.index("values(", t)
+    v1 = text.index(");", v0)
+    halved = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group()) / 2:.7f}", text[v0:v1])
+    return text[:v0] + halved + text[v1:]
+
+
+@pytest.mark.parametrize("corner", CORNER_LIST)
+def test_committed_equals_regenerated(corner):
+    assert committed(corner) == liberty.library_text(results(corner))
+
+
+@pytest.mark.parametrize("corner", CORNER_LIST)
+def test_arcs_resimulate_within_tolerance(corner):
+    assert signoff.arc_failures(committed(corner), results(corner)) == []
+
+
+@pytest.mark.parametrize("corner", CORNER_LIST)
+def test_halved_delay_table_is_caught(corner):
+    r = results(corner)
+    bad = signoff.arc_failures(halve_table(committed(corner), "zr_inv_1", "cell_rise"), r)
+    assert any("zr_inv_1" in b and "cell_rise" in b for b in bad), bad
+
+
+@pytest.mark.parametrize("corner", CORNER_LIST)
+def test_liberty_parser_reads_every_cell(corner):
+    lib = parse_liberty(committed(corner))
+    names = {str(g.args[0]).strip('"') for g in lib.get_groups("cell")}
+    assert names == set(FUNCTIONS)
+    for name, f in FUNCTIONS.items():
+        cell = lib.get_group("cell", name)
+        for o, expr in f["outputs"].items():
+            pin = cell.get_group("pin", o)
+            assert str(pin["function"]).strip('"') == liberty.liberty_function(expr)
+
+
+def sta_read(path):
+    script = f'read_liberty {path}\nputs "CELLS=[llength [get_lib_cells */*]]"\nexit\n'
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit"], input=script,
+                       capture_output=True, text=True, timeout=120)
+    return p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("corner", CORNER_LIST)
+def test_opensta_loads_clean(corner):
+    out = sta_read(liberty.lib_path(corner))
+    assert not re.search(r"warning|error", out, re.I), out
+    assert f"CELLS={len(FUNCTIONS)}" in out, out
+
+
+def test_opensta_check_can_fail(tmp_path):
+    """A Liberty with a broken group must make OpenSTA complain."""
+    text = committed(CORNER_LIST[0]).replace('timing_sense : "negative_unate";', "timing_sense : ;", 1)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text)
+    out = sta_read(str(bad))
+    assert re.search(r"warning|error", out, re.I) or f"CELLS={len(FUNCTIONS)}" not in out

@@ -1,0 +1,218 @@
+"""Characterize every cell at every corner: one ngspice process per corner,
+the corners in parallel.  Writes build/char/<corner>.json.
+
+Usage: python -m zaffre.char.characterize [CORNER ...]"""
+import json
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+
+from ..functions import FUNCTIONS, evaluate, states
+from ..gen import ROOT
+from . import bench, cellinfo as ci, grid, session
+from .corners import CORNERS, MODELS
+
+OUT = os.path.join(ROOT, "build", "char")
+PIN_CAP_POINT = (3, 3)     # grid point whose input charge gives the pin capacitance
+
+
+def plan(deck, cells, wd):
+    """Add every cell's benches to `deck`; return what was put where."""
+    p = {}
+    for cell in cells:
+        path = ci.rc_netlist(cell)
+        if not os.path.exists(path):
+            p[cell] = dict(missing=f"no extracted netlist {os.path.relpath(path, ROOT)}")
+            continue
+        deck.include(os.path.relpath(path, wd))     # the deck runs in wd
+        ports = ci.subckt_ports(path, cell)
+        k = ci.kind(cell)
+        f = FUNCTIONS[cell]
+        e = dict(kind=k, ports=ports)
+        if k == "logic":
+            e["sweep"] = {deck.sweep_bench(cell, ports, a): a for a in ci.arcs(cell)}
+            seq = list(states(cell))
+            seq.append(seq[0])              # back to the start: every output edge both ways
+            bid, conn = deck.function_bench(cell, ports, f["inputs"], f["outputs"], seq)
+            e["fn"] = {bid: dict(conn=conn, seq=seq, inputs=f["inputs"],
+                                 expect=[evaluate(cell, s) for s in seq])}
+            bid, conn = deck.leak_bench(cell, ports, f["inputs"])
+            e["leak"] = {bid: dict(conn=conn, inputs=f["inputs"])}
+        elif k == "tap":
+            merged = ci.merged_rails(cell, ports)
+            bid, conn = deck.tap_bench(cell, ports, merged)
+            e["tap"] = {bid: conn}
+            e["merged"] = merged
+        else:
+            bid, conn = deck.dc_bench(cell, cell, ports, f["outputs"])
+            e["dc"] = {bid: conn}
+        p[cell] = e
+    return p
+
+
+def control(deck, p, vdd):
+    live = {c: e for c, e in p.items() if "missing" not in e}
+    sw = {b: (c, a) for c, e in live.items() for b, a in e.get("sweep", {}).items()}
+    bench.dc_run(deck, {b: v for e in live.values() for b, v in e.get("dc", {}).items()},
+                 {b: v for e in live.values() for b, v in e.get("tap", {}).items()})
+    bench.leak_run(deck, {b: v for e in live.values() for b, v in e.get("leak", {}).items()}, vdd)
+    fns = {b: v for e in live.values() for b, v in e.get("fn", {}).items()}
+    if fns:
+        bench.function_run(deck, fns, vdd)
+    if not sw:
+        return
+    idx2 = {b: grid.loads(ci.max_cap(c), ci.C_MIN) for b, (c, _) in sw.items()}
+    arcs = {b: a for b, (c, a) in sw.items()}
+    for i, s in enumerate(grid.slews()):
+        for j in range(grid.N):
+            loads = {b: idx2[b][j] for b in sw}
+            frac = max(loads[b] / idx2[b][-1] for b in sw)
+            bench.sweep_point(deck, arcs, s, frac, loads, f"g{i}_{j}", vdd)
+    # the re-simulation point: between grid points, in no table
+    loads = {b: grid.off_grid(idx2[b]) for b in sw}
+    frac = max(loads[b] / idx2[b][-1] for b in sw)
+    bench.sweep_point(deck, arcs, grid.off_grid(grid.slews()), frac, loads, "rs", vdd)
+
+
+def _edge(arc, edge):
+    """Output direction for an input edge: 'rise' or 'fall'."""
+    return "rise" if (edge == "r") == (arc["sense"] == "positive_unate") else "fall"
+
+
+def collect(p, r, vdd, cells):
+    res = {}
+    for cell in cells:
+        e = p[cell]
+        w, _ = ci.lef_size(os.path.join(ci.VIEWS, cell, f"{cell}.lef"), cell)
+        out = dict(width=w, area=round(w * ci.ROW_H, 6))
+        if "missing" in e:
+            out["missing"] = e["missing"]
+            res[cell] = out
+            continue
+        out["kind"] = e["kind"]
+        out["ports"] = e["ports"]
+        if e["kind"] == "logic":
+            out.update(_logic(cell, e, r, vdd))
+        elif e["kind"] == "tap":
+            (bid, conn), = e["tap"].items()
+            m = e["merged"]     # rails Magic reported shorted to the well: one net, 0 ohm
+            out["tap"] = dict(
+                test_current=bench.TAP_TEST, merged=m,
+                r_vpwr_vpb=0.0 if "VPWR" in m else
+                _div(_sub(vdd, r.get(f"tap.{bid}.vnw")), bench.TAP_TEST),
+                r_vgnd_vnb=0.0 if "VGND" in m else _div(r.get(f"tap.{bid}.vpw"), bench.TAP_TEST),
+                i_vpwr=_neg(r.get(f"dc.{bid}.i")))
+            out["leakage"] = [dict(state={}, nW=_nw(r.get(f"dc.{bid}.i"), vdd))]
+        else:
+            (bid, conn), = e["dc"].items()
+            d = dict(i_vpwr=_neg(r.get(f"dc.{bid}.i")),
+                     v={o: r.get(f"dc.{bid}.v.{o}") for o in conn})
+            if e["kind"] == "tie":
+                d["load_current"] = bench.TIE_LOAD
+            if e["kind"] == "decap":
+                d["cap_pF"] = _mul(r.get(f"ac.{bid}.c"), 1e12)
+                d["freq"] = bench.DECAP_F
+            out["dc"] = d
+            out["leakage"] = [dict(state={}, nW=_nw(r.get(f"dc.{bid}.i"), vdd))]
+        res[cell] = out
+    return res
+
+
+def _neg(x):
+    return None if x is None else -x
+
+
+def _sub(a, b):
+    return None if a is None or b is None else a - b
+
+
+def _div(a, b):
+    return None if a is None else a / b
+
+
+def _mul(a, b):
+    return None if a is None else a * b
+
+
+def _nw(i, vdd):
+    """Power drawn from the supply, nW (supply current is negative into a source)."""
+    return None if i is None else -i * vdd * 1e9
+
+
+def _logic(cell, e, r, vdd):
+    out = {}
+    (fb, fn), = e["fn"].items()
+    out["function"] = dict(
+        slew=bench.FN_SLEW, load=bench.FN_LOAD, hi=bench.FN_HI, lo=bench.FN_LO, hold=bench.FN_HOLD,
+        samples=[dict(state=s, expect=x, v={o: r.get(f"fn.{fb}.{k}.{o}") for o in x})
+                 for k, (s, x) in enumerate(zip(fn["seq"], fn["expect"]))],
+        delays=[dict(step=k, out=o, ns=_mul(r.get(f"fnd.{fb}.{k}.{o}"), 1e9))
+                for k in range(1, len(fn["seq"])) for o in fn["expect"][k]
+                if fn["expect"][k][o] != fn["expect"][k - 1][o]])
+    (lb, lk), = e["leak"].items()
+    out["leakage"] = [dict(state=s, nW=_nw(r.get(f"lk.{lb}.{k}"), vdd))
+                      for k, s in enumerate(states(cell))]
+    arcs, caps = [], {}
+    for bid, a in e["sweep"].items():
+        cmax = ci.max_cap(cell)
+        idx1, idx2 = grid.slews(), grid.loads(cmax, ci.C_MIN)
+        t = {k: [[None] * grid.N for _ in range(grid.N)] for k in
+             ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        unsettled = []
+        for i in range(grid.N):
+            for j in range(grid.N):
+                for edge in "rf":
+                    k = f"g{i}_{j}.{bid}.{edge}"
+                    od = _edge(a, edge)
+                    t[f"cell_{od}"][i][j] = _mul(r.get(k + ".delay"), 1e9)
+                    t[f"{od}_transition"][i][j] = _mul(r.get(k + ".tran"), 1e9)
+                    q = r.get(k + ".q")
+                    e_sup = None if q is None else -q * vdd * 1e12             # pJ
+                    load_e = idx2[j] * vdd * vdd if od == "rise" else 0.0     # pJ into the load
+                    t[f"{od}_power"][i][j] = None if e_sup is None else e_sup - load_e
+                    v = r.get(k + ".vend")
+                    want = vdd if od == "rise" else 0.0
+                    if v is None or abs(v - want) > 0.05 * vdd:
+                        unsettled.append([i, j, edge, v])
+        i, j = PIN_CAP_POINT
+        qr, qf = r.get(f"g{i}_{j}.{bid}.r.qin"), r.get(f"g{i}_{j}.{bid}.f.qin")
+        caps[a["pin"]] = dict(rise=_mul(_neg(qr), 1e12 / vdd), fall=_mul(qf, 1e12 / vdd))
+        rs = {}
+        for edge in "rf":
+            od = _edge(a, edge)
+            rs[f"cell_{od}"] = _mul(r.get(f"rs.{bid}.{edge}.delay"), 1e9)
+            rs[f"{od}_transition"] = _mul(r.get(f"rs.{bid}.{edge}.tran"), 1e9)
+        rs.update(slew=grid.off_grid(idx1), load=grid.off_grid(idx2))
+        arcs.append(dict(pin=a["pin"], out=a["out"], sense=a["sense"], side=a["side"],
+                         max_cap=cmax, index_1=idx1, index_2=idx2, unsettled=unsettled,
+                         resim=rs, **t))
+    out["arcs"] = arcs
+    out["pin_cap"] = caps
+    return out
+
+
+def run_corner(corner, cells=None):
+    cells = cells or list(FUNCTIONS)
+    c = CORNERS[corner]
+    deck = bench.Deck(corner, c["vdd"], c["temp"], MODELS, c["model"])
+    wd = os.path.join(OUT, corner)
+    p = plan(deck, cells, wd)
+    control(deck, p, c["vdd"])
+    r = session.run(deck.text(), wd)
+    res = dict(corner=corner, vdd=c["vdd"], temp=c["temp"], lib=c["lib"],
+               cells=collect(p, r, c["vdd"], cells))
+    path = os.path.join(OUT, f"{corner}.json")
+    with open(path, "w") as f:
+        json.dump(res, f, indent=1, sort_keys=True)
+    return path
+
+
+def main(argv):
+    corners = argv or list(CORNERS)
+    with ProcessPoolExecutor(max_workers=len(corners)) as ex:
+        for path in ex.map(run_corner, corners):
+            print("char", os.path.relpath(path, ROOT))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

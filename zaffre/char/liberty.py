@@ -1,0 +1,224 @@
+"""Write the Liberty file of one corner from build/char/<corner>.json.
+
+Plain Python, fixed number formats and a fixed order, so a regenerated file
+equals the committed one byte for byte.  Usage:
+    python -m zaffre.char.liberty [CORNER ...]     # writes lib/<name>.lib
+
+Pins VPC, PRE and DIS are left out of static cells: they are met2 tracks that
+only pass through (no device, no current, no timing: the benches tie them to
+ground and see nothing).  Liberty describes a cell's electrical behaviour, and
+the LEF keeps them for abutment and routing.  Adiabatic cells that use them will
+declare VPC as a pg_pin and PRE/DIS as clock inputs."""
+import json
+import os
+import sys
+
+from ..functions import FUNCTIONS
+from ..gen import ROOT
+from .corners import CORNERS
+from .characterize import OUT, PIN_CAP_POINT
+
+LIB_DIR = os.path.join(ROOT, "lib")
+MAX_TRANSITION = 1.5        # ns, the last index_1 point
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+def num(x):
+    if x is None:
+        raise LibertyError("a table value is missing (a failed measurement)")
+    s = f"{x:.7f}"
+    return "0.0000000" if s == "-0.0000000" else s
+
+
+def liberty_function(expr):
+    """zaffre.functions syntax -> Liberty: not/and/or/^ -> !/&/|/^."""
+    if expr in ("0", "1"):
+        return expr
+    out = expr.replace("not ", "!").replace(" and ", "&").replace(" or ", "|").replace(" ^ ", "^")
+    return f"({out})"
+
+
+def when(state):
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def _table(w, name, tmpl, idx1, idx2, rows, ind):
+    p = " " * ind
+    w(f'{p}{name} ("{tmpl}") {{')
+    w(f'{p}    index_1("{", ".join(num(x) for x in idx1)}");')
+    w(f'{p}    index_2("{", ".join(num(x) for x in idx2)}");')
+    lines = ['"' + ", ".join(num(x) for x in r) + '"' for r in rows]
+    sep = ", \\\n" + p + "        "
+    w(f"{p}    values({sep.join(lines)});")
+    w(f"{p}}}")
+
+
+def _pg_pins(w):
+    for name, typ, extra in (("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
+                             ("VNB", "pwell", 'physical_connection : "device_layer";'),
+                             ("VPB", "nwell", 'physical_connection : "device_layer";'),
+                             ("VPWR", "primary_power", 'related_bias_pin : "VPB";')):
+        w(f'        pg_pin ("{name}") {{')
+        w(f'            pg_type : "{typ}";')
+        w(f"            {extra}")
+        w(f'            voltage_name : "{name}";')
+        w("        }")
+
+
+def cell_text(name, c, vdd):
+    out = []
+    w = out.append
+    if "missing" in c:
+        raise LibertyError(f"{name}: {c['missing']}")
+    f = FUNCTIONS[name]
+    w(f'    cell ("{name}") {{')
+    leak = c["leakage"]
+    if c["kind"] == "logic":
+        for lk in leak:
+            w("        leakage_power () {")
+            w(f"            value : {num(lk['nW'])};")
+            w(f'            when : "{when(lk["state"])}";')
+            w("        }")
+    w(f"        area : {num(c['area'])};")
+    w(f"        cell_leakage_power : {num(sum(x['nW'] for x in leak) / len(leak))};")
+    if c["kind"] in ("fill", "tap", "decap"):
+        w("        dont_touch : true;")
+        w("        dont_use : true;")
+    _pg_pins(w)
+    arcs = {a["out"]: [] for a in c.get("arcs", [])}
+    for a in c.get("arcs", []):
+        arcs[a["out"]].append(a)
+    for p in f["inputs"]:
+        cap = c["pin_cap"][p]
+        w(f'        pin ("{p}") {{')
+        w(f"            capacitance : {num((cap['rise'] + cap['fall']) / 2)};")
+        w('            direction : "input";')
+        w(f"            fall_capacitance : {num(cap['fall'])};")
+        w(f"            max_transition : {num(MAX_TRANSITION)};")
+        w('            related_ground_pin : "VGND";')
+        w('            related_power_pin : "VPWR";')
+        w(f"            rise_capacitance : {num(cap['rise'])};")
+        w("        }")
+    for o, expr in f["outputs"].items():
+        w(f'        pin ("{o}") {{')
+        w('            direction : "output";')
+        w(f'            function : "{liberty_function(expr)}";')
+        powered = set()
+        for a in arcs.get(o, []):
+            if a["pin"] in powered:     # one internal_power per related pin, as the kit
+                continue
+            powered.add(a["pin"])
+            w("            internal_power () {")
+            w(f'                related_pin : "{a["pin"]}";')
+            for t in ("fall_power", "rise_power"):
+                _table(w, t, "power_outputs_1", a["index_1"], a["index_2"], a[t], 16)
+            w("            }")
+        if arcs.get(o):
+            w(f"            max_capacitance : {num(arcs[o][0]['max_cap'])};")
+        w('            related_ground_pin : "VGND";')
+        w('            related_power_pin : "VPWR";')
+        for a in arcs.get(o, []):
+            w("            timing () {")
+            w(f'                related_pin : "{a["pin"]}";')
+            for t in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
+                _table(w, t, "del_1_7_7", a["index_1"], a["index_2"], a[t], 16)
+            w(f'                timing_sense : "{a["sense"]}";')
+            w('                timing_type : "combinational";')
+            w("            }")
+        w("        }")
+    w("    }")
+    return out
+
+
+def library_text(res):
+    corner = res["corner"]
+    c = CORNERS[corner]
+    vdd, temp = res["vdd"], res["temp"]
+    op = c["lib"].split("__", 1)[1]
+    unsettled = [(n, a["pin"]) for n, x in res["cells"].items() for a in x.get("arcs", []) if a["unsettled"]]
+    if unsettled:
+        raise LibertyError(f"outputs did not settle in the sweep window: {unsettled}")
+    out = []
+    w = out.append
+    w(f'library ("zaffre_rail") {{')
+    w("    /* Generated by zaffre.char.liberty from ngspice runs on the Magic-extracted")
+    w(f"       netlists (R and C), sky130 {c['model']} models.  Inputs are linear ramps; 50 %")
+    w("       delay, 20-80 % slew.  internal_power = supply energy of the edge minus")
+    w("       C_load*V^2 on a rising output (the load's share).  Pin capacitance from the")
+    w(f"       input charge at grid point {PIN_CAP_POINT}.  Do not edit: make lib. */")
+    w('    technology ("cmos");')
+    w('    delay_model : "table_lookup";')
+    w('    time_unit : "1ns";')
+    w('    voltage_unit : "1V";')
+    w('    current_unit : "1mA";')
+    w('    leakage_power_unit : "1nW";')
+    w('    pulling_resistance_unit : "1kohm";')
+    w('    capacitive_load_unit (1.0000000, "pf");')
+    w("    default_cell_leakage_power : 0.0000000;")
+    w("    default_fanout_load : 1.0000000;")
+    w("    default_inout_pin_cap : 0.0000000;")
+    w("    default_input_pin_cap : 0.0000000;")
+    w("    default_output_pin_cap : 0.0000000;")
+    w(f"    default_max_transition : {num(MAX_TRANSITION)};")
+    w(f'    default_operating_conditions : "{op}";')
+    w("    input_threshold_pct_fall : 50.0000000;")
+    w("    input_threshold_pct_rise : 50.0000000;")
+    w("    output_threshold_pct_fall : 50.0000000;")
+    w("    output_threshold_pct_rise : 50.0000000;")
+    w("    slew_derate_from_library : 1.0000000;")
+    w("    slew_lower_threshold_pct_fall : 20.0000000;")
+    w("    slew_lower_threshold_pct_rise : 20.0000000;")
+    w("    slew_upper_threshold_pct_fall : 80.0000000;")
+    w("    slew_upper_threshold_pct_rise : 80.0000000;")
+    w(f"    nom_process : 1.0000000;")
+    w(f"    nom_temperature : {num(temp)};")
+    w(f"    nom_voltage : {num(vdd)};")
+    for n, v in (("VGND", 0.0), ("VNB", 0.0), ("VPB", vdd), ("VPWR", vdd)):
+        w(f'    voltage_map ("{n}", {num(v)});')
+    w(f'    operating_conditions ("{op}") {{')
+    w("        process : 1.0000000;")
+    w(f"        temperature : {num(temp)};")
+    w(f"        voltage : {num(vdd)};")
+    w("    }")
+    w('    lu_table_template ("del_1_7_7") {')
+    w('        variable_1 : "input_net_transition";')
+    w('        variable_2 : "total_output_net_capacitance";')
+    w('        index_1("1, 2, 3, 4, 5, 6, 7");')
+    w('        index_2("1, 2, 3, 4, 5, 6, 7");')
+    w("    }")
+    w('    power_lut_template ("power_outputs_1") {')
+    w('        variable_1 : "input_transition_time";')
+    w('        variable_2 : "total_output_net_capacitance";')
+    w('        index_1("1, 2, 3, 4, 5, 6, 7");')
+    w('        index_2("1, 2, 3, 4, 5, 6, 7");')
+    w("    }")
+    for name in sorted(res["cells"]):
+        w("")
+        out += cell_text(name, res["cells"][name], vdd)
+    w("}")
+    return "\n".join(out) + "\n"
+
+
+def lib_path(corner):
+    return os.path.join(LIB_DIR, CORNERS[corner]["lib"] + ".lib")
+
+
+def load_results(corner):
+    with open(os.path.join(OUT, f"{corner}.json")) as f:
+        return json.load(f)
+
+
+def main(argv):
+    os.makedirs(LIB_DIR, exist_ok=True)
+    for corner in argv or list(CORNERS):
+        text = library_text(load_results(corner))
+        with open(lib_path(corner), "w") as f:
+            f.write(text)
+        print("lib", os.path.relpath(lib_path(corner), ROOT))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,42 @@
+"""Run one ngspice process on a generated deck and collect its `R key value`
+lines.  The process reads the models once; the deck's .control runs the rest."""
+import os
+import shutil
+import subprocess
+
+from .corners import SPINIT
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def run(deck_text: str, wd: str, name="deck", timeout=1800) -> dict:
+    os.makedirs(wd, exist_ok=True)
+    shutil.copyfile(SPINIT, os.path.join(wd, ".spiceinit"))   # ngbehavior=hsa, as the kit asks
+    path = os.path.join(wd, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck_text)
+    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=wd, capture_output=True,
+                       text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    log = os.path.join(wd, name + ".log")
+    with open(log, "w") as f:
+        f.write(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise SimError(f"ngspice exit {p.returncode}; see {log}")
+    return parse(p.stdout)
+
+
+def parse(text: str) -> dict:
+    """key -> float, or None where ngspice printed no number (a failed meas)."""
+    out = {}
+    for line in text.splitlines():
+        if not line.startswith("R "):
+            continue
+        parts = line.split(None, 2)
+        key, val = parts[1], parts[2] if len(parts) > 2 else ""
+        try:
+            out[key] = float(val)
+        except ValueError:
+            out[key] = None
+    return out
