@@ -1,7 +1,10 @@
 """Run one ngspice process on a generated deck and collect its `R key value`
-lines.  The process reads the models once; the deck's .control runs the rest."""
+lines.  The process reads the models once; the deck's .control runs the rest.
+
+ngspice built with OpenMP evaluates device models on 2 threads by default:
+the summation order then varies from run to run (last digits flicker) and
+two corners on 2 cores thrash, so every process runs single-threaded."""
 import os
-import shutil
 import subprocess
 
 from .corners import SPINIT
@@ -13,7 +16,8 @@ class SimError(RuntimeError):
 
 def run(deck_text: str, wd: str, name="deck", timeout=1800) -> dict:
     os.makedirs(wd, exist_ok=True)
-    shutil.copyfile(SPINIT, os.path.join(wd, ".spiceinit"))   # ngbehavior=hsa, as the kit asks
+    with open(os.path.join(wd, ".spiceinit"), "w") as f:      # ngbehavior=hsa, as the kit asks
+        f.write(open(SPINIT).read() + "\nset num_threads=1\n")
     path = os.path.join(wd, name + ".sp")
     with open(path, "w") as f:
         f.write(deck_text)

@@ -10,7 +10,7 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 
-from . import session
+from ..char import session
 from ..char.corners import CORNERS
 from ..gen import ROOT
 from . import cells as cl, deck as dk, results as rs
