@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from zaffre.functions import FUNCTIONS, evaluate, states
+from .gen import write_atomic
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBS = [Path("lib/zaffre_rail__tt_025C_1v80.lib"), Path("lib/zaffre_rail__ss_100C_1v60.lib")]
@@ -283,7 +284,7 @@ def write(cell, libs, out):
         corners.append((corner_name(lib), units(lib), data, src))
     d = Path(out) / cell
     d.mkdir(parents=True, exist_ok=True)
-    (d / f"{cell}.md").write_text(render_md(cell, mag, corners))
+    write_atomic(str(d / f"{cell}.md"), render_md(cell, mag, corners))
     render_png(cell, mag, corners, d / f"{cell}.png")
     return d / f"{cell}.md"
 

@@ -11,6 +11,7 @@ import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
+from .gen import write_atomic
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCH_DIR = os.path.join(ROOT, "schematics")
@@ -174,8 +175,7 @@ def netlist(cell: str) -> str:
 
 
 def _write(path, text):
-    with open(path, "w") as f:
-        f.write(text)
+    write_atomic(path, text)
     print(f"wrote {os.path.relpath(path, ROOT)}")
 
 

@@ -18,6 +18,7 @@ from .energy import cells as cl, deck as dk, results as rs
 from .functions import FUNCTIONS
 from .gen import ROOT
 from .metrics import energy_metrics
+from .gen import write_atomic
 
 BUILD = os.path.join(ROOT, "build", "energy")
 REPORTS = os.path.join(ROOT, "reports")
@@ -233,8 +234,7 @@ def main(argv):
         same = os.path.exists(MD) and open(MD).read() == text
         print("study.md is up to date" if same else "study.md differs from a regeneration")
         return 0 if same else 1
-    with open(MD, "w") as f:
-        f.write(text)
+    write_atomic(MD, text)
     for p in plots(res, REPORTS):
         print(f"wrote {os.path.relpath(p, ROOT)}")
     print(f"wrote {os.path.relpath(MD, ROOT)}")

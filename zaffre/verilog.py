@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from zaffre.functions import FUNCTIONS, evaluate, states
+from .gen import write_atomic
 
 CELLS_DIR = Path(__file__).resolve().parents[1] / "cells"
 # Pins every cell carries; under USE_POWER_PINS they are ports.  Without them
@@ -161,7 +162,7 @@ def main(argv):
                 stale.append(str(p))
         elif not p.exists() or p.read_text() != text:
             p.parent.mkdir(parents=True, exist_ok=True)
-            p.write_text(text)
+            write_atomic(str(p), text)
             print(f"wrote {p}")
     if stale:
         sys.exit("stale Verilog (run `make verilog`): " + " ".join(stale))

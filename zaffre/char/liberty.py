@@ -17,6 +17,7 @@ from ..functions import FUNCTIONS
 from ..gen import ROOT
 from .corners import CORNERS
 from .characterize import OUT, PIN_CAP_POINT
+from ..gen import write_atomic
 
 LIB_DIR = os.path.join(ROOT, "lib")
 MAX_TRANSITION = 1.5        # ns, the last index_1 point
@@ -215,8 +216,7 @@ def main(argv):
     os.makedirs(LIB_DIR, exist_ok=True)
     for corner in argv or list(CORNERS):
         text = library_text(load_results(corner))
-        with open(lib_path(corner), "w") as f:
-            f.write(text)
+        write_atomic(lib_path(corner), text)
         print("lib", os.path.relpath(lib_path(corner), ROOT))
 
 

@@ -14,6 +14,7 @@ from ..char import session
 from ..char.corners import CORNERS
 from ..gen import ROOT
 from . import cells as cl, deck as dk, results as rs
+from ..gen import write_atomic
 
 OUT = os.path.join(ROOT, "build", "energy")
 CSV_OUT = os.path.join(OUT, "csv")
@@ -58,8 +59,7 @@ def main(argv):
         for name, rec in r["cells"].items():
             if rec["source"] != "ours":
                 continue            # kit rows stay in build/: their netlist is not ours to publish
-            with open(os.path.join(CSV_OUT, rs.csv_name(name, r["corner"])), "w") as f:
-                f.write(rs.csv_text(rec))
+            write_atomic(os.path.join(CSV_OUT, rs.csv_name(name, r["corner"])), rs.csv_text(rec))
         print(f"energy {r['corner']}: {len(r['cells'])} cells, {r['sim_seconds']} s ngspice, "
               f"{len(r['failures'])} failures")
         bad += r["failures"]
