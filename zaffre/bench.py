@@ -10,8 +10,9 @@ import time
 
 from .gen import ROOT
 
-STEPS = ["cells", "views", "lef", "drc", "margin", "lvs", "char", "lib", "verilog",
-         "datasheets", "energy", "report", "block"]
+# lib simulates (char) and report simulates (energy): each ngspice run once
+STEPS = ["cells", "views", "lef", "drc", "margin", "lvs", "kitxor", "lib", "verilog",
+         "datasheets", "report", "block", "test"]
 
 
 def main(argv):

@@ -61,8 +61,8 @@ def markdown(rows):
            "over each transition window (it includes charging the load on the rising output). "
            "Ours: Magic-extracted netlist with R and C. Kit: its pre-layout SPICE netlist "
            "(no parasitics; its pfets are the hvt flavour), read in place from the PDK. "
-           "Area: our width x 5.44 um; kit: LEF SIZE (2.72 um rows). Our rows are twice as tall "
-           "because every cell carries the VPC/PRE/DIS met2 tracks.", "",
+           "Area: our width x 5.44 um; kit: LEF SIZE (2.72 um rows). Our template is 16 tracks "
+           "(5.44 um), twice the kit's row, and every cell also carries the VPC/PRE/DIS met2 tracks.", "",
            "| cell | area um2 | rise ps | fall ps | E rise fJ | E fall fJ | E/transition fJ |",
            "|---|---:|---:|---:|---:|---:|---:|"]
     for ours, kit in PAIRS:

@@ -1,6 +1,6 @@
 # Simple cells beside the kit (sky130_fd_sc_hd)
 
-Bench: tt models, 25 C, 1.80 V; input a linear ramp of 0.1 ns (20-80 %), output loaded with 10 fF; delay 50 %-50 %; energy = VPWR charge x VDD over each transition window (it includes charging the load on the rising output). Ours: Magic-extracted netlist with R and C. Kit: its pre-layout SPICE netlist (no parasitics; its pfets are the hvt flavour), read in place from the PDK. Area: our width x 5.44 um; kit: LEF SIZE (2.72 um rows). Our rows are twice as tall because every cell carries the VPC/PRE/DIS met2 tracks.
+Bench: tt models, 25 C, 1.80 V; input a linear ramp of 0.1 ns (20-80 %), output loaded with 10 fF; delay 50 %-50 %; energy = VPWR charge x VDD over each transition window (it includes charging the load on the rising output). Ours: Magic-extracted netlist with R and C. Kit: its pre-layout SPICE netlist (no parasitics; its pfets are the hvt flavour), read in place from the PDK. Area: our width x 5.44 um; kit: LEF SIZE (2.72 um rows). Our template is 16 tracks (5.44 um), twice the kit's row, and every cell also carries the VPC/PRE/DIS met2 tracks.
 
 | cell | area um2 | rise ps | fall ps | E rise fJ | E fall fJ | E/transition fJ |
 |---|---:|---:|---:|---:|---:|---:|
