@@ -29,9 +29,11 @@ iverilog on PATH and the kit in `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 | `zaffre/functions.py` | every cell's logic function |
 | `zaffre/flow/` | Magic views, DRC, margin check, LVS, LEF, block |
 | `zaffre/char/` | ngspice benches and the Liberty writer |
+| `zaffre/energy/`, `zaffre/metrics.py`, `zaffre/study.py` | the 16-transition energy bench, NED/dE/NSD, the study report |
 | `cells/<cell>/` | every view of one cell side by side: `.mag`, `.lef`, `.v`, datasheet |
 | `schematics/` | xschem `.sch` per cell and the CDL netlisted from it |
 | `lib/` | Liberty, `zaffre_rail__tt_025C_1v80.lib`, `zaffre_rail__ss_100C_1v60.lib` |
+| `reports/` | `simple_cells.md` (our inv/buf beside the kit's), `study.md` (the XOR study) and the per-transition energy CSVs |
 | `tcl/` | Magic and OpenROAD scripts |
 | `tests/` | sign-off tests; `tests/cases/` inputs we wrote, `tests/fixtures/` taken from elsewhere |
 | `build/` | everything generated and not committed (GDS, extraction, raw, DEF) |
@@ -39,5 +41,6 @@ iverilog on PATH and the kit in `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 ## Make targets
 
 `cells` (regenerate `.mag`), `views` (GDS, LEF, LVS and R+C netlists in
-`build/views/`), `drc`, `margin`, `lvs`, `lef`, `lib`, `verilog`,
-`datasheets`, `block`, `report`, `test`, `bench`, `clean`.
+`build/views/`), `drc`, `margin`, `lvs`, `kitxor`, `lef`, `schematics`,
+`char`, `lib`, `verilog`, `datasheets`, `energy`, `study`, `report`, `block`,
+`sta`, `test`, `bench`, `clean`.
