@@ -53,3 +53,9 @@ def test_unknown_cell_is_a_clear_error_and_writes_nothing(tmp_path):
     assert p.returncode != 0
     assert "unknown cell 'zr_nand9_1'" in p.stderr
     assert not os.path.exists(mag_path("zr_nand9_1"))
+
+
+def test_device_wider_than_its_band_is_refused():
+    from zaffre import draw, template
+    with pytest.raises(rules.RuleError, match="band"):
+        draw.band("p", template.MAX_WP + 0.005)

@@ -65,6 +65,11 @@ def gate_x(i: int) -> float:
 
 
 def band(kind: str, width: float):
+    """(y0, y1) of a diffusion band of the given width; the bands must keep
+    difftap.9 / difftap.8 from the nwell edge."""
+    limit = T.MAX_WN if kind == "n" else T.MAX_WP
+    if width > limit + 1e-9:
+        raise R.RuleError(f"{kind}fet width {width} exceeds the template's {limit:.2f} um band")
     if kind == "n":
         return T.NDIFF_Y0, round(T.NDIFF_Y0 + width, 6)
     return round(T.PDIFF_Y1 - width, 6), T.PDIFF_Y1

@@ -15,7 +15,6 @@ HEIGHT = TRACK * TRACKS          # 5.44
 
 RAIL_W = 0.48                    # met1 rails, centred on the cell edge
 LI_RAIL_W = 0.34                 # li1 under the rails, centred on the edge
-RAIL_MCON_PITCH = SITE_W         # one mcon per site column, at its centre
 
 # met2 tracks: (net, centre y, width).  VPC carries supply current: as wide as
 # a rail.  All three sit in the middle of the row, away from the rails.
