@@ -6,10 +6,8 @@ select top cell
 gds write $cell.gds
 lef write $cell.lef
 
-# LVS: devices and connectivity only
-extract all
-ext2spice lvs
-ext2spice -o ${cell}_lvs.spice
+# LVS: devices and connectivity only, the same recipe the LVS tests use
+source [file join [file dirname [info script]] extract_lvs.tcl]
 
 # PEX: resistance and coupling; ext2spice lvs resets cthresh, so it comes first.
 # extresist needs devices to anchor its networks (it crashes on a tap), so a
