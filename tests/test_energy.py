@@ -9,6 +9,7 @@ import pytest
 
 from zaffre.char.corners import CORNERS
 from zaffre.energy import cells as cl, deck as dk, results as rs
+from zaffre import regen
 from zaffre.gen import ROOT
 
 BUILD = os.path.join(ROOT, "build", "energy")
@@ -98,7 +99,7 @@ def test_mutated_csv_is_detected(tmp_path):
     target = mut / "zr_xor2_1__tt.csv"
     lines = target.read_text().splitlines(keepends=True)
     a, b, e = lines[3].rstrip("\n").split(",")
-    lines[3] = f"{a},{b},{rs.E_FMT.format(float(e) * 1.000001)}\n"    # one energy, +1 ppm
+    lines[3] = f"{a},{b},{rs.E_FMT.format(float(e) * (1 + 3 * regen.RTOL))}\n"    # one energy
     target.write_text("".join(lines))
     bad = rs.csv_differences(os.path.join(BUILD, "csv"), str(mut))
     assert len(bad) == 1 and "zr_xor2_1__tt.csv" in bad[0]

@@ -9,6 +9,7 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
+from zaffre import regen
 from zaffre.char import liberty, signoff
 from zaffre.char.characterize import OUT
 from zaffre.char.corners import CORNERS
@@ -42,7 +43,15 @@ def halve_table(text, cell, table):
 
 @pytest.mark.parametrize("corner", CORNER_LIST)
 def test_committed_equals_regenerated(corner):
-    assert committed(corner) == liberty.library_text(results(corner))
+    assert regen.first_difference(liberty.library_text(results(corner)), committed(corner)) is None
+
+
+def test_a_moved_table_value_is_not_equal():
+    """The cross-host tolerance still sees a change of a few times RTOL."""
+    text = committed(CORNER_LIST[0])
+    m = re.search(r"values\(\"(\d+\.\d+)", text)
+    moved = f"{float(m.group(1)) * (1 + 3 * regen.RTOL) + 1e-6:.7f}"
+    assert regen.first_difference(text[:m.start(1)] + moved + text[m.end(1):], text) is not None
 
 
 @pytest.mark.parametrize("corner", CORNER_LIST)

@@ -6,9 +6,10 @@ import io
 import os
 
 from ..functions import evaluate
+from .. import regen
 from . import deck as dk
 
-E_FMT = "{:.6e}"    # fJ; ngspice is deterministic, so a rerun reproduces every digit
+E_FMT = "{:.6e}"    # fJ; a rerun on this host reproduces every digit, another host to ~1 ppm
 
 
 def pin_state(cell, frm_or_to):
@@ -118,8 +119,9 @@ def read_csv(path):
 
 
 def csv_differences(fresh_dir, committed_dir):
-    """Every regenerated CSV equals its committed copy byte for byte, and the
-    committed folder holds no CSV the bench no longer makes."""
+    """Every regenerated CSV equals its committed copy (numbers within
+    zaffre.regen's cross-host tolerance), and the committed folder holds no CSV
+    the bench no longer makes."""
     bad = []
     fresh = sorted(f for f in os.listdir(fresh_dir) if f.endswith(".csv"))
     if not fresh:
@@ -135,8 +137,7 @@ def csv_differences(fresh_dir, committed_dir):
             bad.append(f"{f}: not committed")
             continue
         b = open(p).read()
-        if a != b:
-            diff = [(x, y) for x, y in zip(a.splitlines(), b.splitlines()) if x != y]
-            bad.append(f"{f}: differs, e.g. regenerated {diff[:1]} vs committed" if diff
-                       else f"{f}: differs in length")
+        d = regen.first_difference(a, b)
+        if d:
+            bad.append(f"{f}: differs at line {d[0]}: regenerated {d[1]!r} vs committed {d[2]!r}")
     return bad
