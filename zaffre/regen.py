@@ -7,7 +7,7 @@ unit in its last printed digit, whichever is larger.  A real change of a
 view (a different table, a stale file) is still far outside that."""
 import re
 
-RTOL = 1e-4
+RTOL = 1e-5        # ten times the largest drift seen between two hosts
 _NUM = re.compile(r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")
 
 
