@@ -20,3 +20,8 @@ def test_words_and_lengths_must_match():
     assert regen.first_difference('pin ("A")', 'pin ("B")') is not None
     assert regen.first_difference("a\nb", "a") is not None
     assert regen.first_difference("a 1 2", "a 1") is not None
+
+
+def test_integers_and_names_are_exact():
+    assert regen.first_difference('cell ("zr_xor2_1")', 'cell ("zr_xor2_2")') is not None
+    assert regen.first_difference("a 1 2", "a 1 3") is not None

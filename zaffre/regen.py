@@ -18,6 +18,8 @@ def _ulp(s):
 
 
 def numbers_close(a, b, rtol=RTOL):
+    if a.lstrip("+-").isdigit() or b.lstrip("+-").isdigit():
+        return a == b       # counts and the digits inside names are exact
     x, y = float(a), float(b)
     return abs(x - y) <= max(rtol * max(abs(x), abs(y)), _ulp(a), _ulp(b)) * (1 + 1e-9)
 
