@@ -1,9 +1,22 @@
-# Smoke-test block: OpenROAD place & route of tests/cases/block/zr_block.v,
-# Magic DRC + KLayout deck + netgen LVS on the result (build/block/).
-# STA joins `make block` once lib/*.lib exist; `make sta` runs it alone.
-.PHONY: block sta
+# Blocks (zaffre.flow.block; designs in zaffre/flow/designs.py): OpenROAD place,
+# repair and route, Magic DRC + KLayout deck + netgen LVS, OpenSTA at tt and ss
+# on the extracted parasitics, gate-level simulation against the RTL.
+#   make block                 every sign-off design
+#   make block DESIGN=name     one design (crc32_d64_hd: the same design on the kit's cells)
+#   make sta DESIGN=name       re-time a routed design
+.PHONY: block sta techlef
+DESIGN ?=
+
+techlef: venv
+	$(PY) -m zaffre.techlef
+
 block: views
-	$(PY) -m zaffre.flow.block all summary
+	$(PY) -m zaffre.flow.block $(DESIGN) all summary
 
 sta: venv
-	$(PY) -m zaffre.flow.block sta
+	$(PY) -m zaffre.flow.block $(DESIGN) sta summary
+
+# reports/routing.md: utilisation sweep and the kit twin (slow; not in make test)
+.PHONY: routing
+routing: views
+	$(PY) -m zaffre.flow.routability

@@ -1,34 +1,39 @@
-"""The smoke-test block (SPEC "Special checks"): routed by OpenROAD with no
+"""Blocks (make block): every sign-off design routed by OpenROAD with no
 violations, DRC-clean in Magic and in the kit's KLayout deck, LVS-clean
-against its Verilog, timed by OpenSTA.  Reads build/block/ as `make block`
-(and, once lib/ exists, `make sta`) left it."""
+against its routed netlist, timed by OpenSTA at tt and ss on extracted
+parasitics inside the Liberty limits, and equal to its RTL in gate-level
+simulation.  Reads build/block/<design>/ as `make block` left it."""
+import json
 import os
 import re
 import shutil
-import subprocess
 
 import pytest
 
-from zaffre import lefsite, template as T
-from zaffre.flow import block as B
+from zaffre import lefsite, techlef, template as T
+from zaffre.flow import block as B, designs as D, xornet
 
-WD = os.path.join(B.magic.BUILD, "block")
+SIGNOFF = [D.get(n) for n in D.SIGNOFF]
 
 
-def art(name):
-    p = os.path.join(WD, name)
+def art(design, name):
+    p = os.path.join(B.bdir(design), name)
     if not os.path.exists(p):
         pytest.fail(f"{p} missing: run `make block` first")
     return p
 
 
-def tagged(log, tag):
-    vals = B._tagged(open(art(log)).read(), tag)
+def tagged(design, log, tag):
+    vals = B._tagged(open(art(design, log)).read(), tag)
     assert vals, f"{log} has no {tag} line: the step did not finish"
     return vals
 
 
-# ------------------------------------------------------------ inputs
+def def_text(design):
+    return open(art(design, design.top + ".def")).read()
+
+
+# ------------------------------------------------------------ the routing plan
 def test_site_lef_matches_template():
     text = lefsite.site_lef()
     m = re.search(r"SITE (\w+).*CLASS (\w+).*SYMMETRY (\w+).*SIZE ([\d.]+) BY ([\d.]+)", text, re.S)
@@ -37,51 +42,112 @@ def test_site_lef_matches_template():
     assert float(m.group(4)) == pytest.approx(T.SITE_W) and float(m.group(5)) == pytest.approx(T.HEIGHT)
 
 
-def test_netlist_uses_every_logic_cell():
-    _, ports, insts = B.parse_verilog(B.VERILOG)
+def test_committed_tech_and_site_lef_are_current():
+    for path, text in techlef.expected().items():
+        assert open(path).read() == text, f"{path} is stale: run make techlef"
+
+
+def test_tech_lef_routes_by_the_plan():
+    text = open(techlef.TECH_LEF).read()
+    for layer, (direction, pitch, offset) in T.ROUTING.items():
+        body = re.search(rf"^LAYER {layer}\n(.*?)^END {layer}", text, re.M | re.S).group(1)
+        assert f"DIRECTION {direction} ;" in body and f"PITCH {pitch} ;" in body
+    # the kit's own sites are not ours
+    assert not re.search(r"^SITE ", text, re.M)
+    # directions alternate (the global router requires it)
+    dirs = [T.ROUTING[f"met{i}"][0] for i in range(1, 6)]
+    assert all(a != b for a, b in zip(dirs, dirs[1:]))
+
+
+def test_tracks_leave_room_both_sides():
+    """The tracks sit together in the middle of the row: under and over them
+    stays room for a via1 landing (a met2 pad at m2.2 from the track) on a
+    met2 track, and the zones join the flipped rows' across the edges."""
+    lo = min(y - w / 2 for _, y, w in T.MET2_TRACKS)
+    hi = max(y + w / 2 for _, y, w in T.MET2_TRACKS)
+    landing = 0.32 + 2 * T.R.v("m2.2")             # M1M2_PR's met2 pad and its spacing
+    assert lo >= landing and T.HEIGHT - hi >= landing
+    gaps = sorted((y - w / 2, y + w / 2) for _, y, w in T.MET2_TRACKS)
+    assert all(b0 - a1 == pytest.approx(T.R.v("m2.2")) for (_, a1), (b0, _) in zip(gaps, gaps[1:]))
+
+
+def test_smoke_netlist_uses_every_logic_cell():
+    d = D.get("zr_block")
+    _, ports, insts = B.parse_verilog(d.netlist)
     used = {c for c, _, _ in insts}
     assert set(B.LOGIC) <= used, set(B.LOGIC) - used
-    # named connections were all read: each instance drives or reads a net
     assert all(conns for _, _, conns in insts)
-    # every declared input and output is a port the parser kept
-    text = open(B.VERILOG).read()
-    declared = [n.strip() for d in re.findall(r"^\s*(?:input|output)\s+([^;]+);", text, re.M)
-                for n in d.split(",")]
-    assert sorted(ports) == sorted(declared) and declared
+    assert sorted(ports) == sorted(B.declared_ports(d.netlist))
+
+
+def test_crc_network_equals_the_crc_definition():
+    """The generated XOR network, evaluated in Python, equals a bit-serial
+    CRC-32 on random words (a second path beside the gate-level simulation)."""
+    import random
+    nl = xornet.crc32_d64()
+    rnd = random.Random(7)
+    for _ in range(50):
+        crc, data = rnd.getrandbits(32), rnd.getrandbits(64)
+        c = crc
+        for i in range(63, -1, -1):
+            fb = ((c >> 31) ^ (data >> i)) & 1
+            c = ((c << 1) & 0xFFFFFFFF) ^ (0x04C11DB7 if fb else 0)
+        val = {f"c{i}": (crc >> i) & 1 for i in range(32)} | {f"d{j}": (data >> j) & 1 for j in range(64)}
+        for cell, _, pins in nl.insts:
+            y = [n for p, n in pins.items() if p not in ("A", "B")][0]
+            v = val[pins["A"]] ^ val[pins["B"]]
+            val[y] = v ^ 1 if "xnor" in cell else v
+        assert sum(val[f"y{i}"] << i for i in range(32)) == c
+
+
+def test_crc_design_is_a_thousand_instances():
+    d = D.get("crc32_d64")
+    assert len(B.def_components(art(d, d.top + ".def"))) >= 1000
 
 
 # ------------------------------------------------------------ OpenROAD
-def test_routing_has_no_violations():
-    assert int(tagged("openroad.log", "ZR_ROUTE_VIOLATIONS")[0]) == 0
-    rpt = open(art("route_drc.rpt")).read()
-    assert "violation type" not in rpt
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_routing_has_no_violations(d):
+    assert int(tagged(d, "openroad.log", "ZR_ROUTE_VIOLATIONS")[0]) == 0
+    assert "violation type" not in open(art(d, "route_drc.rpt")).read()
 
 
-def test_every_signal_net_is_routed():
-    text = open(art(B.TOP + ".def")).read()
-    nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, re.M | re.S).group(1)
-    routed = {m.group(1) for m in re.finditer(r"^\s*-\s+(\S+)[^;]*?\+ ROUTED", nets, re.M | re.S)}
-    _, ports, insts = B.parse_verilog(B.VERILOG)
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_repair_buffers_with_our_buffers(d):
+    """The resizer must see our buffers as buffers (the tracks are no inputs)."""
+    r = B.load_results(d)["pnr"]
+    assert {"zr_buf_2", "zr_buf_8"} <= set(r["buffer_cells"])
+    assert set(r["buffer_cells"]) <= set(B.LOGIC)
+
+
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_every_signal_net_is_routed(d):
+    nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", def_text(d), re.M | re.S).group(1)
+    routed = {m.group(1).lstrip("\\") for m in re.finditer(r"^\s*-\s+(\S+)[^;]*?\+ ROUTED", nets, re.M | re.S)}
+    _, ports, insts = B.parse_verilog(B.routed_netlist(d))
     wanted = set(ports) | {n for _, _, c in insts for n in c.values()}
-    assert wanted <= routed, wanted - routed
+    assert wanted <= routed, sorted(wanted - routed)[:10]
 
 
-def test_no_signal_wire_on_li1():
-    """li1 is for pin access only (too resistive to route on)."""
-    text = open(art(B.TOP + ".def")).read()
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_no_signal_wire_on_li1_or_across_a_track(d):
+    """li1 is for pin access only; no signal met2 runs through a track band."""
+    text = def_text(d)
     nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, re.M | re.S).group(1)
     assert "L1M1_PR" in nets
     assert not re.search(r"li1 \( \d+ \d+ \) \(", nets)
+    obs = re.search(r"^BLOCKAGES \d+ ;(.*?)^END BLOCKAGES", text, re.M | re.S)
+    nrows = len(re.findall(r"^ROW ", text, re.M))
+    assert obs and obs.group(1).count("LAYER met2") >= nrows
 
 
-def test_rows_are_full_and_hold_every_cell():
-    comps = B.def_components(art(B.TOP + ".def"))
-    masters = {m for _, m in comps}
-    assert set(B.LOGIC) | {B.TAP} <= masters
-    assert masters & (set(B.FILLS) | set(B.DECAPS)), "no filler placed"
-    # no gaps: cell widths per row add up to the row (abutting met2 tracks
-    # and rails depend on it)
-    text = open(art(B.TOP + ".def")).read()
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_rows_are_full(d):
+    """No gaps: cell widths per row add up to the row (abutting tracks and
+    rails depend on it)."""
+    text = def_text(d)
+    masters = {m for _, m in B.def_components(art(d, d.top + ".def"))}
+    assert {B.TAP} <= masters and masters & (set(B.FILLS) | set(B.DECAPS))
     widths = {}
     for c in B.CELLS:
         m = re.search(r"SIZE ([\d.]+) BY", open(B.cell_lef(c)).read())
@@ -95,100 +161,143 @@ def test_rows_are_full_and_hold_every_cell():
     assert fill == rows
 
 
-def test_met2_tracks_strapped_in_every_row():
-    """VPC/PRE/DIS get a via stack on every row, else the rows float apart."""
-    text = open(art(B.TOP + ".def")).read()
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_tracks_strapped_in_every_row(d):
+    """Each track gets a via stack on every row at every strap, else the rows
+    float apart; and each is a block port."""
+    text = def_text(d)
     nrows = len(re.findall(r"^ROW ", text, re.M))
     special = re.search(r"^SPECIALNETS \d+ ;(.*?)^END SPECIALNETS", text, re.M | re.S).group(1)
+    pins = re.search(r"^PINS \d+ ;(.*?)^END PINS", text, re.M | re.S).group(1)
     for net, _, _ in T.MET2_TRACKS:
         m = re.search(rf"^\s*-\s+{net}\b.*?;\s*$", special, re.M | re.S)
         assert m, f"no special net {net}"
-        assert m.group(0).count("M2M3_PR_R") >= nrows
+        assert m.group(0).count("M2M3_PR") >= nrows
+        assert re.search(rf"^\s*-\s+{net}\s+\+\s+NET\s+{net}\b", pins, re.M), f"no port {net}"
 
 
 # ------------------------------------------------------------ Magic / KLayout
-def test_magic_drc_clean():
-    assert int(tagged("magic.log", "ZR_MAGIC_DRC")[0]) == 0
-    assert not B._tagged(open(art("magic.log")).read(), "ZR_MAGIC_WHY")
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_magic_drc_clean(d):
+    assert int(tagged(d, "magic.log", "ZR_MAGIC_DRC")[0]) == 0
+    assert not B._tagged(open(art(d, "magic.log")).read(), "ZR_MAGIC_WHY")
 
 
 def test_magic_drc_catches_a_shifted_cell(tmp_path):
-    """The same script must flag a cell moved 0.1 um off its site."""
-    text = open(art(B.TOP + ".def")).read()
-    m = re.search(r"(- u3 \S+ \+ PLACED \( )(\d+) ", text)
+    """The same script must flag a cell moved 0.1 um off its row.  (Moved
+    0.1 um along the row, our cells stay clean: their edge margins and li1
+    pads are wide enough that the router's mcon still lands.)"""
+    d = D.get("zr_block")
+    text = def_text(d)
+    m = re.search(r"(- u3 \S+ \+ PLACED \( \d+ )(\d+) ", text)
     assert m
-    (tmp_path / (B.TOP + ".def")).write_text(text.replace(m.group(0), f"{m.group(1)}{int(m.group(2)) + 100} ", 1))
+    (tmp_path / (d.top + ".def")).write_text(text.replace(m.group(0), f"{m.group(1)}{int(m.group(2)) + 100} ", 1))
     for c in B.CELLS:
         shutil.copy(B.mag_path(c), tmp_path)
-    out = B.magic.run(str(tmp_path), f"set tech_lef {B.TECH_LEF}\nset top {B.TOP}\n"
+    out = B.magic.run(str(tmp_path), f"set tech_lef {B.TECH_LEF}\nset top {d.top}\n"
                       f"source {os.path.join(B.TCL, 'block_magic.tcl')}")
     assert int(B._tagged(out, "ZR_MAGIC_DRC")[0]) > 0
 
 
-def test_klayout_deck_clean():
-    n, per = B.count_lyrdb(art(B.TOP + ".lyrdb"))
-    text = open(art(B.TOP + ".lyrdb")).read()
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_klayout_deck_clean(d):
+    n, per = B.count_lyrdb(art(d, d.top + ".lyrdb"))
+    text = open(art(d, d.top + ".lyrdb")).read()
     # the deck really ran its FEOL and BEOL rule sets
     cats = re.findall(r"<category>\s*<name>'?([^<']+)", text)
     assert any(c.startswith("poly") for c in cats) and any(c.startswith("m4") for c in cats)
     assert n == 0, per
 
 
-def test_gds_holds_every_cell():
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_gds_holds_the_cells(d):
     import klayout.db as db
     ly = db.Layout()
-    ly.read(art(B.TOP + ".gds"))
+    ly.read(art(d, d.top + ".gds"))
     names = {c.name for c in ly.each_cell()}
-    assert set(B.LOGIC) | {B.TAP} <= names
+    used = {c for c, _, _ in B.parse_verilog(B.routed_netlist(d))[2]}
+    assert used | {B.TAP} <= names
 
 
 # ------------------------------------------------------------ LVS
-def test_lvs_matches():
-    import json
-    text = open(art("lvs.txt")).read()
-    js = json.load(open(art("lvs.json")))
-    assert B.lvs_verdict(text, js), "netgen: no unique match (see build/block/lvs.txt)"
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_lvs_matches(d):
+    text = open(art(d, "lvs.txt")).read()
+    js = json.load(open(art(d, "lvs.json")))
+    assert B.lvs_verdict(text, js), f"netgen: no unique match (see {art(d, 'lvs.txt')})"
 
 
-def _netgen(tmp_path, sch_text):
-    sch = tmp_path / "sch.spice"
-    sch.write_text(sch_text)
-    shutil.copy(art(B.TOP + "_lvs.spice"), tmp_path / "lay.spice")
-    ignore = [c for c in B.CELLS if not B.has_devices(B.cell_source(c), c)]
-    env = dict(os.environ, ZR_LVS_IGNORE=" ".join(ignore), ZR_NETGEN_SETUP=B.NETGEN_SETUP)
-    subprocess.run(["netgen", "-batch", "lvs", f"lay.spice {B.TOP}", f"sch.spice {B.TOP}",
-                    os.path.join(B.TCL, "block_lvs_setup.tcl"), "out.txt", "-json"],
-                   cwd=tmp_path, env=env, capture_output=True, timeout=300, stdin=subprocess.DEVNULL)
-    import json
-    return B.lvs_verdict((tmp_path / "out.txt").read_text(), json.loads((tmp_path / "out.json").read_text()))
+def _netgen(tmp_path, d, sch_text):
+    (tmp_path / "sch.spice").write_text(sch_text)
+    shutil.copy(art(d, d.top + "_lvs.spice"), tmp_path / "lay.spice")
+    ok, _, _ = B.netgen(str(tmp_path), "lay.spice", "sch.spice", d.top, out="out.txt")
+    return ok
 
 
 def test_lvs_catches_a_miswired_netlist(tmp_path):
     """The same comparison must fail when one input moves to another net."""
-    sch = open(art(B.TOP + "_sch.spice")).read()
-    assert _netgen(tmp_path, sch), "unchanged schematic should match"
+    d = D.get("zr_block")
+    sch = open(art(d, d.top + "_sch.spice")).read()
+    assert _netgen(tmp_path, d, sch), "unchanged schematic should match"
     bad, n = re.subn(r"^(Xu9 .*?) n3 ", r"\1 n6 ", sch, flags=re.M)
     assert n == 1
-    assert not _netgen(tmp_path, bad)
+    assert not _netgen(tmp_path, d, bad)
 
 
 def test_lvs_catches_a_wrong_width(tmp_path):
     """A device size that differs inside one cell must fail the block too."""
-    sch = open(art(B.TOP + "_sch.spice")).read()
+    d = D.get("zr_block")
+    sch = open(art(d, d.top + "_sch.spice")).read()
     bad, n = re.subn(r"(\.subckt zr_inv_1 .*?sky130_fd_pr__nfet_01v8[^\n]*?\b[wW]=)0\.65",
                      r"\g<1>0.42", sch, count=1, flags=re.S)
     assert n == 1
-    assert not _netgen(tmp_path, bad)
+    assert not _netgen(tmp_path, d, bad)
 
 
 # ------------------------------------------------------------ STA
-def test_sta_times_the_block():
-    missing = [l for l in B.LIBS if not os.path.exists(l)]
-    if missing:
-        pytest.skip(f"Liberty not written yet: {missing}")
-    r = B.load_results().get("sta")
-    assert r and r.get("ran"), "run `make sta` (or `make block`) after lib/ exists"
+@pytest.mark.parametrize("d", SIGNOFF, ids=lambda d: d.name)
+def test_sta_on_extracted_parasitics(d):
+    r = B.load_results(d).get("sta")
+    assert r and r.get("ran"), f"sta did not run: {r}"
+    spef = open(art(d, d.top + ".spef")).read()
+    assert spef.count("*D_NET") >= 10
     for corner, v in r["corners"].items():
         assert v["ok"], (corner, v)
-        # a 10 ns virtual clock on a handful of gates leaves positive slack
-        assert 0 < v["worst_slack"] < 10, (corner, v)
+        assert v["limit_violations"] == 0
+    # the slow corner is slower
+    assert r["corners"]["ss_100C_1v60"]["worst_arrival"] > r["corners"]["tt_025C_1v80"]["worst_arrival"]
+
+
+def test_sta_counts_limit_violations(tmp_path):
+    """The limit check must see a violation: the same block timed with every
+    max_capacitance of the slow Liberty cut a thousandfold."""
+    d = D.get("crc32_d64")
+    lib = open(B.libs()["ss_100C_1v60"]).read()
+    cut = re.sub(r"(max_capacitance\s*:\s*)([\d.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) / 1000:.7f}", lib)
+    (tmp_path / "cut.lib").write_text(cut)
+    cfg = tmp_path / "sta.tcl"
+    cfg.write_text(f"set liberty {tmp_path / 'cut.lib'}\nset verilog {B.routed_netlist(d)}\nset top {d.top}\n"
+                   f"set spef {art(d, d.top + '.spef')}\nsource {os.path.join(B.TCL, 'block_sta.tcl')}\n")
+    rc, out, _ = B._run(["sta", "-no_init", "-no_splash", "-exit", str(cfg)], str(tmp_path), "sta.log")
+    sec = re.search(r"^ZR_LIMITS_BEGIN$(.*?)^ZR_LIMITS_END$", out, re.M | re.S)
+    assert sec and sec.group(1).count("VIOLATED") > 0
+
+
+# ------------------------------------------------------------ gate-level simulation
+def test_gatesim_matches_rtl():
+    d = D.get("crc32_d64")
+    r = B.load_results(d).get("gatesim")
+    assert r and r["ran"] and r["ok"], r
+    assert r["vectors"] == d.vectors and r["mismatches"] == 0
+
+
+def test_gatesim_catches_a_swapped_gate(tmp_path):
+    """A netlist with one XOR turned into an XNOR must mismatch."""
+    d = D.get("crc32_d64")
+    text = open(B.routed_netlist(d)).read()
+    bad, n = re.subn(r"\bzr_xor2_1(\s+\S+\s*\()", r"zr_xnor2_1\1", text, count=1)
+    assert n == 1
+    p = tmp_path / "bad.v"
+    p.write_text(bad)
+    r = B.simulate(d, str(p), str(tmp_path))
+    assert r["ran"] and r["mismatches"] > 0

@@ -245,11 +245,8 @@ def xor2(name, out="xor", drive=1):
     poly(D.gate_x(6) - D.GATE_L / 2, X(7) + D.HC + D.PAD_ENC, lo, hi)
     poly(X(3) - D.HC - D.PAD_ENC, D.gate_x(4) + D.GATE_L / 2, lo, lo + 0.25)
     poly(D.gate_x(1) - D.GATE_L / 2, X(2) + D.HC + D.PAD_ENC, lo + 1.03, hi + 1.03)
-    for net, yb, yc in (("A", 1.50, 1.775), ("B", 2.53, 2.795)):
-        xs = [x for x, _ in pads[net]]
-        for x in xs:
-            D.mcon_pad(cell, x, pad_yb(yb))
-        D.m1_h(cell, xs[0], xs[-1], my(yc))
+    for net, yb in (("A", 1.50), ("B", 2.53)):
+        D.mcon_strap(cell, [x for x, _ in pads[net]], pad_yb(yb))
     cell.port("A", "locali", *pads["A"][0][1], "input")
     cell.port("B", "locali", *pads["B"][0][1], "input")
     y0, y1 = sorted((my(1.265), li2[S][4][1] if S == "p" else li2[S][4][0]))
@@ -258,7 +255,7 @@ def xor2(name, out="xor", drive=1):
         return cell
     # the core output rides met1 over the B pad to the inverter's pad
     ipad, drains = stage(cell, 9, 2, "core", "Y", pad_yb=pad_yb(3.06))
-    D.mcon_pad(cell, X(4), pad_yb(3.20))
+    D.mcon_pad(cell, X(4), pad_yb(3.35))
     D.mcon_pad(cell, X(9), pad_yb(3.06))
     D.m1_h(cell, X(4), X(9), my(3.40))
     _out_port(cell, "Y", drains[0])

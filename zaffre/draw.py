@@ -41,9 +41,8 @@ def frame(cell: Cell):
     cell.port("VNB", "pwell", 0, 0, w, T.NWELL_Y0, "bidirectional", "ground")
     for net, y, tw in T.MET2_TRACKS:
         cell.add("metal2", 0, y - tw / 2, w, y + tw / 2)
-        # VPC is a supply (the power clock); PRE, DIS and BR are phase clocks
-        use, cls = ("power", "bidirectional") if net == "VPC" else ("clock", "input")
-        cell.port(net, "metal2", 0, y - tw / 2, w, y + tw / 2, cls, use, "abutment")
+        use = T.TRACK_USE[net]     # pass-through rails (template.TRACK_USE)
+        cell.port(net, "metal2", 0, y - tw / 2, w, y + tw / 2, "bidirectional", use, "abutment")
 
 
 def cuts(y0: float, y1: float, pitch_space: float, enc: float):
@@ -154,6 +153,20 @@ def mcon_pad(cell: Cell, x: float, yb: float):
         y = yb + k * (C + R.v("ct.2"))
         cell.add("viali", x - HC, y, x + HC, y + C)
     r = (x - HC - M1_ENC, yb - M1_ENC1, x + HC + M1_ENC, yb + 2 * C + R.v("ct.2") + M1_ENC1)
+    cell.add("metal1", *r)
+    return r
+
+
+def mcon_strap(cell: Cell, xs, yb: float):
+    """Pads at xs (bottom cut yb) each with two stacked mcons, joined by one
+    met1 rectangle of the pads' full height.  A pin's met1 is then a plain
+    rectangle that the router meets from any side: no notch and no hole for
+    its wire to make against the pin."""
+    for x in xs:
+        for k in range(2):
+            y = yb + k * (C + R.v("ct.2"))
+            cell.add("viali", x - HC, y, x + HC, y + C)
+    r = (min(xs) - HC - M1_ENC, yb - M1_ENC1, max(xs) + HC + M1_ENC, yb + 2 * C + R.v("ct.2") + M1_ENC1)
     cell.add("metal1", *r)
     return r
 

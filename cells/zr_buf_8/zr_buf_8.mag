@@ -200,10 +200,10 @@ rect 1317 1071 1351 1105
 rect 0 -48 1380 48
 rect 0 1040 1380 1136
 << metal2 >>
-rect 0 616 1380 672
-rect 0 712 1380 768
-rect 0 808 1380 864
-rect 0 904 1380 1000
+rect 0 352 1380 408
+rect 0 448 1380 504
+rect 0 544 1380 600
+rect 0 640 1380 736
 << labels >>
 flabel metal1 s 0 -48 1380 48 0 FreeSans 100 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
@@ -213,13 +213,13 @@ flabel nwell s 0 500 1380 1126 0 FreeSans 100 0 0 0 VPB
 port 3 nsew power bidirectional
 flabel pwell s 0 0 1380 500 0 FreeSans 100 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel metal2 s 0 616 1380 672 0 FreeSans 100 0 0 0 DIS
-port 5 nsew clock input abutment
-flabel metal2 s 0 712 1380 768 0 FreeSans 100 0 0 0 PRE
-port 6 nsew clock input abutment
-flabel metal2 s 0 808 1380 864 0 FreeSans 100 0 0 0 BR
-port 7 nsew clock input abutment
-flabel metal2 s 0 904 1380 1000 0 FreeSans 100 0 0 0 VPC
+flabel metal2 s 0 352 1380 408 0 FreeSans 100 0 0 0 DIS
+port 5 nsew ground bidirectional abutment
+flabel metal2 s 0 448 1380 504 0 FreeSans 100 0 0 0 PRE
+port 6 nsew ground bidirectional abutment
+flabel metal2 s 0 544 1380 600 0 FreeSans 100 0 0 0 BR
+port 7 nsew ground bidirectional abutment
+flabel metal2 s 0 640 1380 736 0 FreeSans 100 0 0 0 VPC
 port 8 nsew power bidirectional abutment
 flabel locali s 75 324 109 462 0 FreeSans 100 0 0 0 A
 port 9 nsew signal input

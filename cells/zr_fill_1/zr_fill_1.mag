@@ -16,10 +16,10 @@ rect 29 1071 63 1105
 rect 0 -48 92 48
 rect 0 1040 92 1136
 << metal2 >>
-rect 0 616 92 672
-rect 0 712 92 768
-rect 0 808 92 864
-rect 0 904 92 1000
+rect 0 352 92 408
+rect 0 448 92 504
+rect 0 544 92 600
+rect 0 640 92 736
 << labels >>
 flabel metal1 s 0 -48 92 48 0 FreeSans 100 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
@@ -29,13 +29,13 @@ flabel nwell s 0 500 92 1126 0 FreeSans 100 0 0 0 VPB
 port 3 nsew power bidirectional
 flabel pwell s 0 0 92 500 0 FreeSans 100 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel metal2 s 0 616 92 672 0 FreeSans 100 0 0 0 DIS
-port 5 nsew clock input abutment
-flabel metal2 s 0 712 92 768 0 FreeSans 100 0 0 0 PRE
-port 6 nsew clock input abutment
-flabel metal2 s 0 808 92 864 0 FreeSans 100 0 0 0 BR
-port 7 nsew clock input abutment
-flabel metal2 s 0 904 92 1000 0 FreeSans 100 0 0 0 VPC
+flabel metal2 s 0 352 92 408 0 FreeSans 100 0 0 0 DIS
+port 5 nsew ground bidirectional abutment
+flabel metal2 s 0 448 92 504 0 FreeSans 100 0 0 0 PRE
+port 6 nsew ground bidirectional abutment
+flabel metal2 s 0 544 92 600 0 FreeSans 100 0 0 0 BR
+port 7 nsew ground bidirectional abutment
+flabel metal2 s 0 640 92 736 0 FreeSans 100 0 0 0 VPC
 port 8 nsew power bidirectional abutment
 << properties >>
 string LEFclass CORE SPACER

@@ -30,10 +30,10 @@ rect 121 1071 155 1105
 rect 0 -48 184 48
 rect 0 1040 184 1136
 << metal2 >>
-rect 0 616 184 672
-rect 0 712 184 768
-rect 0 808 184 864
-rect 0 904 184 1000
+rect 0 352 184 408
+rect 0 448 184 504
+rect 0 544 184 600
+rect 0 640 184 736
 << labels >>
 flabel metal1 s 0 -48 184 48 0 FreeSans 100 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
@@ -43,13 +43,13 @@ flabel nwell s 0 500 184 1126 0 FreeSans 100 0 0 0 VPB
 port 3 nsew power bidirectional
 flabel pwell s 0 0 184 500 0 FreeSans 100 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel metal2 s 0 616 184 672 0 FreeSans 100 0 0 0 DIS
-port 5 nsew clock input abutment
-flabel metal2 s 0 712 184 768 0 FreeSans 100 0 0 0 PRE
-port 6 nsew clock input abutment
-flabel metal2 s 0 808 184 864 0 FreeSans 100 0 0 0 BR
-port 7 nsew clock input abutment
-flabel metal2 s 0 904 184 1000 0 FreeSans 100 0 0 0 VPC
+flabel metal2 s 0 352 184 408 0 FreeSans 100 0 0 0 DIS
+port 5 nsew ground bidirectional abutment
+flabel metal2 s 0 448 184 504 0 FreeSans 100 0 0 0 PRE
+port 6 nsew ground bidirectional abutment
+flabel metal2 s 0 544 184 600 0 FreeSans 100 0 0 0 BR
+port 7 nsew ground bidirectional abutment
+flabel metal2 s 0 640 184 736 0 FreeSans 100 0 0 0 VPC
 port 8 nsew power bidirectional abutment
 << properties >>
 string LEFclass CORE WELLTAP

@@ -66,10 +66,10 @@ rect 305 1071 339 1105
 rect 0 -48 368 48
 rect 0 1040 368 1136
 << metal2 >>
-rect 0 616 368 672
-rect 0 712 368 768
-rect 0 808 368 864
-rect 0 904 368 1000
+rect 0 352 368 408
+rect 0 448 368 504
+rect 0 544 368 600
+rect 0 640 368 736
 << labels >>
 flabel metal1 s 0 -48 368 48 0 FreeSans 100 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
@@ -79,13 +79,13 @@ flabel nwell s 0 500 368 1126 0 FreeSans 100 0 0 0 VPB
 port 3 nsew power bidirectional
 flabel pwell s 0 0 368 500 0 FreeSans 100 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel metal2 s 0 616 368 672 0 FreeSans 100 0 0 0 DIS
-port 5 nsew clock input abutment
-flabel metal2 s 0 712 368 768 0 FreeSans 100 0 0 0 PRE
-port 6 nsew clock input abutment
-flabel metal2 s 0 808 368 864 0 FreeSans 100 0 0 0 BR
-port 7 nsew clock input abutment
-flabel metal2 s 0 904 368 1000 0 FreeSans 100 0 0 0 VPC
+flabel metal2 s 0 352 368 408 0 FreeSans 100 0 0 0 DIS
+port 5 nsew ground bidirectional abutment
+flabel metal2 s 0 448 368 504 0 FreeSans 100 0 0 0 PRE
+port 6 nsew ground bidirectional abutment
+flabel metal2 s 0 544 368 600 0 FreeSans 100 0 0 0 BR
+port 7 nsew ground bidirectional abutment
+flabel metal2 s 0 640 368 736 0 FreeSans 100 0 0 0 VPC
 port 8 nsew power bidirectional abutment
 flabel locali s 121 324 155 737 0 FreeSans 100 0 0 0 HI
 port 9 nsew signal output

@@ -142,17 +142,13 @@ rect 765 1071 799 1105
 << metal1 >>
 rect 0 -48 828 48
 rect 0 1040 828 1136
-rect 69 600 115 730
-rect 69 646 759 680
-rect 253 394 299 524
-rect 253 442 621 476
-rect 575 394 621 524
-rect 713 600 759 730
+rect 69 600 759 730
+rect 253 394 621 524
 << metal2 >>
-rect 0 616 828 672
-rect 0 712 828 768
-rect 0 808 828 864
-rect 0 904 828 1000
+rect 0 352 828 408
+rect 0 448 828 504
+rect 0 544 828 600
+rect 0 640 828 736
 << labels >>
 flabel metal1 s 0 -48 828 48 0 FreeSans 100 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
@@ -162,13 +158,13 @@ flabel nwell s 0 500 828 1126 0 FreeSans 100 0 0 0 VPB
 port 3 nsew power bidirectional
 flabel pwell s 0 0 828 500 0 FreeSans 100 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel metal2 s 0 616 828 672 0 FreeSans 100 0 0 0 DIS
-port 5 nsew clock input abutment
-flabel metal2 s 0 712 828 768 0 FreeSans 100 0 0 0 PRE
-port 6 nsew clock input abutment
-flabel metal2 s 0 808 828 864 0 FreeSans 100 0 0 0 BR
-port 7 nsew clock input abutment
-flabel metal2 s 0 904 828 1000 0 FreeSans 100 0 0 0 VPC
+flabel metal2 s 0 352 828 408 0 FreeSans 100 0 0 0 DIS
+port 5 nsew ground bidirectional abutment
+flabel metal2 s 0 448 828 504 0 FreeSans 100 0 0 0 PRE
+port 6 nsew ground bidirectional abutment
+flabel metal2 s 0 544 828 600 0 FreeSans 100 0 0 0 BR
+port 7 nsew ground bidirectional abutment
+flabel metal2 s 0 640 828 736 0 FreeSans 100 0 0 0 VPC
 port 8 nsew power bidirectional abutment
 flabel locali s 75 596 109 734 0 FreeSans 100 0 0 0 A
 port 9 nsew signal input

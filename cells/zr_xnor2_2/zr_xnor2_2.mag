@@ -163,8 +163,8 @@ rect 305 -17 339 17
 rect 305 1071 339 1105
 rect 397 -17 431 17
 rect 397 1071 431 1105
-rect 443 640 477 674
-rect 443 712 477 746
+rect 443 670 477 704
+rect 443 742 477 776
 rect 489 -17 523 17
 rect 489 1071 523 1105
 rect 581 -17 615 17
@@ -190,20 +190,16 @@ rect 1133 1071 1167 1105
 << metal1 >>
 rect 0 -48 1196 48
 rect 0 1040 1196 1136
-rect 69 288 115 418
-rect 69 338 759 372
-rect 253 494 299 624
-rect 253 542 621 576
-rect 437 628 483 758
+rect 69 288 759 418
+rect 253 494 621 624
+rect 437 658 483 788
 rect 437 663 943 697
-rect 575 494 621 624
-rect 713 288 759 418
 rect 897 600 943 730
 << metal2 >>
-rect 0 616 1196 672
-rect 0 712 1196 768
-rect 0 808 1196 864
-rect 0 904 1196 1000
+rect 0 352 1196 408
+rect 0 448 1196 504
+rect 0 544 1196 600
+rect 0 640 1196 736
 << labels >>
 flabel metal1 s 0 -48 1196 48 0 FreeSans 100 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
@@ -213,13 +209,13 @@ flabel nwell s 0 500 1196 1126 0 FreeSans 100 0 0 0 VPB
 port 3 nsew power bidirectional
 flabel pwell s 0 0 1196 500 0 FreeSans 100 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel metal2 s 0 616 1196 672 0 FreeSans 100 0 0 0 DIS
-port 5 nsew clock input abutment
-flabel metal2 s 0 712 1196 768 0 FreeSans 100 0 0 0 PRE
-port 6 nsew clock input abutment
-flabel metal2 s 0 808 1196 864 0 FreeSans 100 0 0 0 BR
-port 7 nsew clock input abutment
-flabel metal2 s 0 904 1196 1000 0 FreeSans 100 0 0 0 VPC
+flabel metal2 s 0 352 1196 408 0 FreeSans 100 0 0 0 DIS
+port 5 nsew ground bidirectional abutment
+flabel metal2 s 0 448 1196 504 0 FreeSans 100 0 0 0 PRE
+port 6 nsew ground bidirectional abutment
+flabel metal2 s 0 544 1196 600 0 FreeSans 100 0 0 0 BR
+port 7 nsew ground bidirectional abutment
+flabel metal2 s 0 640 1196 736 0 FreeSans 100 0 0 0 VPC
 port 8 nsew power bidirectional abutment
 flabel locali s 75 284 109 422 0 FreeSans 100 0 0 0 A
 port 9 nsew signal input

@@ -163,8 +163,8 @@ rect 305 -17 339 17
 rect 305 1071 339 1105
 rect 397 -17 431 17
 rect 397 1071 431 1105
-rect 443 272 477 306
-rect 443 344 477 378
+rect 443 242 477 276
+rect 443 314 477 348
 rect 489 -17 523 17
 rect 489 1071 523 1105
 rect 581 -17 615 17
@@ -190,20 +190,16 @@ rect 1133 1071 1167 1105
 << metal1 >>
 rect 0 -48 1196 48
 rect 0 1040 1196 1136
-rect 69 600 115 730
-rect 69 646 759 680
-rect 253 394 299 524
-rect 253 442 621 476
-rect 437 260 483 390
+rect 69 600 759 730
+rect 253 394 621 524
+rect 437 230 483 360
 rect 437 321 943 355
-rect 575 394 621 524
-rect 713 600 759 730
 rect 897 288 943 418
 << metal2 >>
-rect 0 616 1196 672
-rect 0 712 1196 768
-rect 0 808 1196 864
-rect 0 904 1196 1000
+rect 0 352 1196 408
+rect 0 448 1196 504
+rect 0 544 1196 600
+rect 0 640 1196 736
 << labels >>
 flabel metal1 s 0 -48 1196 48 0 FreeSans 100 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
@@ -213,13 +209,13 @@ flabel nwell s 0 500 1196 1126 0 FreeSans 100 0 0 0 VPB
 port 3 nsew power bidirectional
 flabel pwell s 0 0 1196 500 0 FreeSans 100 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel metal2 s 0 616 1196 672 0 FreeSans 100 0 0 0 DIS
-port 5 nsew clock input abutment
-flabel metal2 s 0 712 1196 768 0 FreeSans 100 0 0 0 PRE
-port 6 nsew clock input abutment
-flabel metal2 s 0 808 1196 864 0 FreeSans 100 0 0 0 BR
-port 7 nsew clock input abutment
-flabel metal2 s 0 904 1196 1000 0 FreeSans 100 0 0 0 VPC
+flabel metal2 s 0 352 1196 408 0 FreeSans 100 0 0 0 DIS
+port 5 nsew ground bidirectional abutment
+flabel metal2 s 0 448 1196 504 0 FreeSans 100 0 0 0 PRE
+port 6 nsew ground bidirectional abutment
+flabel metal2 s 0 544 1196 600 0 FreeSans 100 0 0 0 BR
+port 7 nsew ground bidirectional abutment
+flabel metal2 s 0 640 1196 736 0 FreeSans 100 0 0 0 VPC
 port 8 nsew power bidirectional abutment
 flabel locali s 75 596 109 734 0 FreeSans 100 0 0 0 A
 port 9 nsew signal input

@@ -4,16 +4,18 @@ Plain Python, fixed number formats and a fixed order, so a regenerated file
 equals the committed one byte for byte.  Usage:
     python -m zaffre.char.liberty [CORNER ...]     # writes lib/<name>.lib
 
-Pins VPC, PRE and DIS are left out of static cells: they are met2 tracks that
-only pass through (no device, no current, no timing: the benches tie them to
-ground and see nothing).  Liberty describes a cell's electrical behaviour, and
-the LEF keeps them for abutment and routing.  Adiabatic cells that use them will
-declare VPC as a pg_pin and PRE/DIS as clock inputs."""
+Static cells carry the met2 tracks VPC, PRE, DIS and BR as rails that only
+pass through (no device, no current, no timing).  Liberty has no pass-through
+pin, so they are written as pg_pins beside the supplies: a tool then counts them
+with the rails, never as inputs (OpenSTA and OpenROAD's resizer recognise a
+buffer or an inverter only when every other pin is power or ground).  Cells that
+use them declare them as their own pins."""
 import json
 import os
 import sys
 
 from ..functions import FUNCTIONS
+from .. import template as T
 from ..gen import ROOT
 from .corners import CORNERS
 from .characterize import OUT, PIN_CAP_POINT
@@ -57,6 +59,10 @@ def _table(w, name, tmpl, idx1, idx2, rows, ind):
     w(f"{p}}}")
 
 
+# the pass-through tracks, as their LEF declares them (template.TRACK_USE)
+TRACK_PG = tuple((n, f"internal_{T.TRACK_USE[n]}") for n in sorted(T.TRACK_USE))
+
+
 def _pg_pins(w):
     for name, typ, extra in (("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
                              ("VNB", "pwell", 'physical_connection : "device_layer";'),
@@ -65,6 +71,11 @@ def _pg_pins(w):
         w(f'        pg_pin ("{name}") {{')
         w(f'            pg_type : "{typ}";')
         w(f"            {extra}")
+        w(f'            voltage_name : "{name}";')
+        w("        }")
+    for name, typ in TRACK_PG:
+        w(f'        pg_pin ("{name}") {{')
+        w(f'            pg_type : "{typ}";')
         w(f'            voltage_name : "{name}";')
         w("        }")
 
@@ -177,7 +188,9 @@ def library_text(res):
     w(f"    nom_process : 1.0000000;")
     w(f"    nom_temperature : {num(temp)};")
     w(f"    nom_voltage : {num(vdd)};")
-    for n, v in (("VGND", 0.0), ("VNB", 0.0), ("VPB", vdd), ("VPWR", vdd)):
+    rails = {"VGND": 0.0, "VNB": 0.0, "VPB": vdd, "VPWR": vdd}
+    rails.update({n: vdd if u == "power" else 0.0 for n, u in T.TRACK_USE.items()})
+    for n, v in sorted(rails.items()):
         w(f'    voltage_map ("{n}", {num(v)});')
     w(f'    operating_conditions ("{op}") {{')
     w("        process : 1.0000000;")

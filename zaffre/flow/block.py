@@ -1,14 +1,21 @@
-"""Smoke-test block (SPEC "Special checks": a chain of every cell routed in a
-small block).  OpenROAD places and routes tests/cases/block/zr_block.v on our
-cells, Magic reads the DEF back for DRC, extraction and GDS, the kit's KLayout
-deck checks the GDS, netgen compares the extraction with the Verilog turned
-into SPICE, and OpenSTA times the block from the Liberty files.
+"""Blocks: place and route a design on our cells and sign it off
+(make block DESIGN=name; zaffre/flow/designs.py lists the designs).
 
-Usage: python -m zaffre.flow.block [pnr|magic|klayout|lvs|sta|summary|all]...
-Every step writes into build/block/ and records its result in results.json;
-`summary` prints them and exits non-zero if any step failed."""
+OpenROAD places, repairs slew and capacitance against the slow corner with our
+buffers, routes by the routing plan of zaffre/template.py and extracts the
+routed parasitics.  Magic reads the DEF back for DRC, extraction and GDS, the
+kit's KLayout deck checks the GDS, netgen compares the extraction with the
+routed netlist, OpenSTA times it at tt and ss with the extracted parasitics,
+and Icarus simulates the routed netlist against the design's RTL.
+
+Usage: python -m zaffre.flow.block [DESIGN ...] [STEP ...]
+  steps: netlist pnr magic klayout lvs sta gatesim all summary (default: all summary)
+  designs: default every sign-off design.
+Every step writes into build/block/<design>/ and records its result in
+results.json; `summary` prints them and exits non-zero if any step failed."""
 import json
 import os
+import random
 import re
 import subprocess
 import sys
@@ -16,18 +23,31 @@ import time
 
 from .. import template as T
 from ..gen import ROOT, mag_path
+from ..techlef import TECH_LEF, SITE_LEF
+from . import designs as D
 from . import magic
 from .views import view_dir
 
 PDK = os.path.join(magic.PDK_ROOT, "sky130A")
-TECH_LEF = os.path.join(PDK, "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
+HD = os.path.join(PDK, "libs.ref", "sky130_fd_sc_hd")
+KIT_TECH_LEF = os.path.join(HD, "techlef", "sky130_fd_sc_hd__nom.tlef")
 KLAYOUT_DECK = os.path.join(PDK, "libs.tech", "klayout", "drc", "sky130A_mr.drc")
 NETGEN_SETUP = os.path.join(PDK, "libs.tech", "netgen", "sky130A_setup.tcl")
+# The kit's OpenROAD platform: its layer RC for placement estimates and its
+# OpenRCX rules for extraction (same sky130 stack; read where they lie).
+PLATFORM = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "sky130hd")
+RC_TCL = os.path.join(PLATFORM, "setRC.tcl")
+RCX_RULES = os.path.join(PLATFORM, "rcx_patterns.rules")
 
-TOP = "zr_block"
-VERILOG = os.path.join(ROOT, "tests", "cases", "block", TOP + ".v")
 TCL = os.path.join(ROOT, "tcl")
-LIBS = [os.path.join(ROOT, "lib", f"zaffre_rail__{c}.lib") for c in ("tt_025C_1v80", "ss_100C_1v60")]
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+
+
+def libs(kit=False):
+    if kit:
+        return {c: os.path.join(HD, "lib", f"sky130_fd_sc_hd__{c}.lib") for c in CORNERS}
+    return {c: os.path.join(ROOT, "lib", f"zaffre_rail__{c}.lib") for c in CORNERS}
+
 
 TAP = "zr_tap_1"
 FILLS = ["zr_fill_4", "zr_fill_2", "zr_fill_1"]
@@ -35,42 +55,57 @@ DECAPS = ["zr_decap_4"]
 LOGIC = ["zr_inv_1", "zr_inv_4", "zr_buf_2", "zr_buf_8", "zr_tiehi_1", "zr_tielo_1",
          "zr_xor2_1", "zr_xor2_2", "zr_xnor2_1", "zr_xnor2_2"]
 CELLS = LOGIC + [TAP] + DECAPS + FILLS
+KIT = dict(tap="sky130_fd_sc_hd__tapvpwrvgnd_1", decaps=["sky130_fd_sc_hd__decap_4"],
+           fills=[f"sky130_fd_sc_hd__fill_{k}" for k in (8, 4, 2, 1)])
 
-# How each cell's supply and clock-track pins join the block's nets.
-SUPPLY = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND",
-          "DIS": "DIS", "PRE": "PRE", "BR": "BR", "VPC": "VPC"}
+# How each cell's supply and track pins join the block's nets.
+SUPPLY = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+SUPPLY.update({net: net for net, _, _ in T.MET2_TRACKS})
+PORT_SUPPLIES = ["VPWR", "VGND"] + [net for net, _, _ in T.MET2_TRACKS]
 
-# Floorplan knobs (um / %), kept loose: this block checks the cells, not density.
-PNR = dict(utilization=35, core_space=5.44, tap_distance=14, density=0.6,
-           pdn_pitch=20.0, pdn_offset=4.0, aux_strap_x=[6.0], aux_strap_step=1.38)
+# Floorplan and routing knobs (um).  The VPWR/VGND straps are met4 (vertical);
+# the track straps sit between them (check_aux_straps).  met2 gets no global
+# routing capacity: it cannot leave a row pair (the tracks block it), so the
+# global router routes across rows on met4 and the detailed router uses met2
+# only near pins.
+PNR = dict(core_space="5.44 5.44 5.52 5.52", tap_distance=14, density=0.7,
+           pdn_layer="met4", pdn_pitch=27.6, pdn_offset=13.8,
+           aux_strap_layer="met4", aux_strap_width=0.6, aux_strap_vias="M2M3_PR M3M4_PR", aux_strap_patch="met3 0.7 0.4",
+           aux_strap_x0=4.0, aux_strap_pitch=55.2, aux_strap_step=1.38,
+           pin_hor_layer="met3", pin_ver_layer="met4",
+           # slew/cap headroom (%) so the routed parasitics stay inside the limits
+           repair_margin=25,
+           grt_adjustments="met1 0.2 met2 1.0 met3 0.2 met4 0.2")
+KIT_PNR = dict(PNR, core_space="5.44 5.44 5.52 5.52", pin_ver_layer="met2",
+               grt_adjustments="met1 0.2 met2 0.2 met3 0.2 met4 0.2")
 
 
-def bdir() -> str:
-    return magic.workdir("block")
+def bdir(design) -> str:
+    return magic.workdir("block", design.name)
 
 
 # ---------------------------------------------------------------- results
-def _results_path():
-    return os.path.join(bdir(), "results.json")
+def _results_path(design):
+    return os.path.join(bdir(design), "results.json")
 
 
-def load_results() -> dict:
+def load_results(design) -> dict:
     try:
-        with open(_results_path()) as f:
+        with open(_results_path(design)) as f:
             return json.load(f)
     except FileNotFoundError:
         return {}
 
 
-def record(step: str, **kw):
-    r = load_results()
+def record(design, step: str, **kw):
+    r = load_results(design)
     r[step] = kw
-    with open(_results_path(), "w") as f:
+    with open(_results_path(design), "w") as f:
         json.dump(r, f, indent=1, sort_keys=True)
     return kw
 
 
-def _run(cmd, wd, log, timeout=1800, env=None):
+def _run(cmd, wd, log, timeout=3600, env=None):
     t0 = time.time()
     p = subprocess.run(cmd, cwd=wd, capture_output=True, text=True, timeout=timeout,
                        stdin=subprocess.DEVNULL, env=env)
@@ -88,7 +123,37 @@ def _tcl_list(items):
     return "{" + " ".join(str(i) for i in items) + "}"
 
 
-# ---------------------------------------------------------------- inputs
+def _rm(wd, *names):
+    for n in names:
+        p = os.path.join(wd, n)
+        if os.path.exists(p):
+            os.remove(p)
+
+
+# ---------------------------------------------------------------- 0. netlist
+def netlist_path(design):
+    if isinstance(design.netlist, str):
+        return design.netlist
+    return os.path.join(bdir(design), design.top + ".v")
+
+
+def netlist(design):
+    """Write a generated design's structural netlist (a written one is read
+    where it lies)."""
+    if isinstance(design.netlist, str):
+        return record(design, "netlist", ok=os.path.exists(design.netlist), written=False)
+    nl = design.netlist()
+    with open(netlist_path(design), "w") as f:
+        f.write(nl.verilog())
+    return record(design, "netlist", ok=True, written=True, cells=len(nl.insts))
+
+
+def routed_netlist(design):
+    """The netlist after the flow's repair: what LVS, STA and simulation check."""
+    return os.path.join(bdir(design), design.top + ".pnr.v")
+
+
+# ---------------------------------------------------------------- 1. OpenROAD
 def cell_lef(c):
     return os.path.join(view_dir(c), c + ".lef")
 
@@ -99,92 +164,92 @@ def check_views():
         raise magic.ToolError("missing views (run `make views`): " + ", ".join(missing))
 
 
-# ---------------------------------------------------------------- 1. OpenROAD
-def check_aux_straps():
-    """The VPC/PRE/DIS straps must clear the 1.6 um VPWR/VGND met4 straps,
-    which pdngen puts at offset + k * pitch / 2."""
-    half = PNR["pdn_pitch"] / 2
-    for x0 in PNR["aux_strap_x"]:
-        for i in range(len(T.MET2_TRACKS)):
-            x = x0 + i * PNR["aux_strap_step"]
-            d = (x - PNR["pdn_offset"]) % half
-            if min(d, half - d) < 0.8 + 0.3 + 0.3:      # half widths + met4 spacing
-                raise magic.ToolError(f"aux strap at {x} um hits a supply strap")
+def check_aux_straps(knobs):
+    """The track straps must clear the 1.6 um VPWR/VGND straps, which pdngen
+    puts at offset + k * pitch / 2."""
+    half = knobs["pdn_pitch"] / 2
+    for i in range(len(T.MET2_TRACKS)):
+        x = knobs["aux_strap_x0"] + i * knobs["aux_strap_step"]
+        d = (x - knobs["pdn_offset"]) % half
+        if min(d, half - d) < 0.8 + knobs["aux_strap_width"] / 2 + 0.3:   # half widths + met4.2
+            raise magic.ToolError(f"track strap at {x} um hits a supply strap")
 
 
-def write_config(wd):
-    check_aux_straps()
-    from ..lefsite import site_lef
-    with open(os.path.join(wd, "site.lef"), "w") as f:
-        f.write(site_lef())
-    aux = []
-    for net, y, w in T.MET2_TRACKS:
-        aux += [net, y, w]
+def write_config(design, wd):
     rel = lambda p: os.path.relpath(p, wd)
-    lines = [
-        f"set top {TOP}",
-        f"set tech_lef {TECH_LEF}",
-        "set site_lef site.lef",
-        f"set cell_lefs {_tcl_list(rel(cell_lef(c)) for c in CELLS)}",
-        f"set verilog {rel(VERILOG)}",
-        f"set site {T.SITE}",
-        f"set tap {TAP}",
-        f"set fills {_tcl_list(FILLS)}",
-        f"set decaps {_tcl_list(DECAPS)}",
-        f"set rail_width {T.RAIL_W}",
-        f"set aux_tracks {_tcl_list(aux)}",
-    ]
-    for k, v in PNR.items():
-        lines.append(f"set {k} {_tcl_list(v) if isinstance(v, list) else v}")
+    if design.kit:
+        knobs = dict(KIT_PNR, **design.knobs)
+        lines = [f"set tech_lef {KIT_TECH_LEF}", "set site_lef {}",
+                 f"set cell_lefs {_tcl_list([os.path.join(HD, 'lef', 'sky130_fd_sc_hd.lef')])}",
+                 "set site unithd", f"set tap {KIT['tap']}", f"set fills {_tcl_list(KIT['fills'])}",
+                 f"set decaps {_tcl_list(KIT['decaps'])}", "set aux_tracks {}"]
+    else:
+        knobs = dict(PNR, **design.knobs)
+        check_aux_straps(knobs)
+        aux = []
+        for net, y, w in T.MET2_TRACKS:
+            aux += [net, y, w, T.TRACK_USE[net]]
+        lines = [f"set tech_lef {rel(TECH_LEF)}", f"set site_lef {rel(SITE_LEF)}",
+                 f"set cell_lefs {_tcl_list(rel(cell_lef(c)) for c in CELLS)}",
+                 f"set site {T.SITE}", f"set tap {TAP}", f"set fills {_tcl_list(FILLS)}",
+                 f"set decaps {_tcl_list(DECAPS)}", f"set aux_tracks {_tcl_list(aux)}"]
+    lines += [f"set top {design.top}", f"set verilog {rel(netlist_path(design))}",
+              f"set liberty {libs(design.kit)['ss_100C_1v60']}",
+              f"set rail_width {T.RAIL_W}", f"set utilization {design.utilization}",
+              f"set rc_tcl {RC_TCL}", f"set rcx_rules {RCX_RULES}"]
+    for k, v in knobs.items():
+        lines.append(f"set {k} {{{v}}}")
     with open(os.path.join(wd, "config.tcl"), "w") as f:
         f.write("\n".join(lines) + "\n")
 
 
-def pnr():
-    check_views()
-    wd = bdir()
-    # a new layout voids every layout result recorded before it
-    r = load_results()
-    with open(_results_path(), "w") as f:
-        json.dump({k: v for k, v in r.items() if k == "sta" and v.get("ran")}, f)
-    for f in ("route_drc.rpt", TOP + ".def"):
-        if os.path.exists(os.path.join(wd, f)):
-            os.remove(os.path.join(wd, f))
-    write_config(wd)
-    rc, out, dt = _run(["openroad", "-no_init", "-exit", os.path.join(TCL, "block_pnr.tcl")], wd, "openroad.log")
-    viol = _tagged(out, "ZR_ROUTE_VIOLATIONS")
-    ok = rc == 0 and bool(viol) and int(viol[0]) == 0 and "[ERROR" not in out
-    cells = _tagged(out, "ZR_CELLS")
-    area = _tagged(out, "ZR_CELL_AREA")
-    logic = _tagged(out, "ZR_LOGIC_AREA")
+def pnr(design):
+    if not design.kit:
+        check_views()
+    wd = bdir(design)
+    # a new layout voids every result recorded after it
+    r = load_results(design)
+    with open(_results_path(design), "w") as f:
+        json.dump({k: v for k, v in r.items() if k == "netlist"}, f)
+    _rm(wd, "route_drc.rpt", design.top + ".def", design.top + ".pnr.v", design.top + ".spef")
+    write_config(design, wd)
+    threads = os.environ.get("ZR_THREADS", str(os.cpu_count() or 2))
+    rc, out, dt = _run(["openroad", "-no_init", "-threads", threads, "-exit",
+                        os.path.join(TCL, "block_pnr.tcl")], wd, "openroad.log")
+    one = lambda tag, f=float: f(_tagged(out, tag)[0]) if _tagged(out, tag) else None
+    viol = one("ZR_ROUTE_VIOLATIONS", int)
+    steps = {s.split()[0]: float(s.split()[1]) for s in _tagged(out, "ZR_STEP")}
+    ok = rc == 0 and viol == 0 and "[ERROR" not in out
     die = _tagged(out, "ZR_DIE")
-    return record("pnr", ok=ok, rc=rc, seconds=round(dt, 1),
-                  violations=int(viol[0]) if viol else None,
-                  cells=int(cells[0]) if cells else None,
-                  cell_area=float(area[0]) if area else None,
-                  logic_area=float(logic[0]) if logic else None,
-                  die=[float(x) for x in die[0].split()] if die else None)
+    wl = re.findall(r"^Total wire length = ([\d.]+) um", out, re.M)
+    return record(design, "pnr", ok=ok, rc=rc, seconds=round(dt, 1), violations=viol,
+                  cells=one("ZR_CELLS", int), logic_cells=one("ZR_LOGIC_CELLS", int),
+                  cell_area=one("ZR_CELL_AREA"), logic_area=one("ZR_LOGIC_AREA"),
+                  wirelength=float(wl[-1]) if wl else None,
+                  buffer_cells=(_tagged(out, "ZR_BUFFER_CELLS") or [""])[0].split(),
+                  buffers_inserted=sum(int(n) for n in re.findall(r"RSZ-0038\] Inserted (\d+) buffers", out)),
+                  resized=sum(int(n) for n in re.findall(r"RSZ-0039\] Resized (\d+) instances", out)),
+                  die=[float(x) for x in die[0].split()] if die else None, steps=steps)
 
 
 # ---------------------------------------------------------------- 2. Magic
-def magic_back():
-    wd = bdir()
+def magic_back(design):
+    wd = bdir(design)
+    top = design.top
     magic.stage_mags(wd, CELLS)
-    for f in (TOP + ".gds", TOP + "_lvs.spice", TOP + ".mag", TOP + "_flat.mag"):
-        if os.path.exists(os.path.join(wd, f)):
-            os.remove(os.path.join(wd, f))
+    _rm(wd, top + ".gds", top + "_lvs.spice", top + ".mag", top + "_flat.mag")
     t0 = time.time()
-    script = f"set tech_lef {TECH_LEF}\nset top {TOP}\nsource {os.path.join(TCL, 'block_magic.tcl')}"
+    script = f"set tech_lef {TECH_LEF}\nset top {top}\nsource {os.path.join(TCL, 'block_magic.tcl')}"
     try:
-        out = magic.run(wd, script, log="magic.log", timeout=1800)
+        out = magic.run(wd, script, log="magic.log", timeout=3600)
         rc = 0
     except magic.ToolError:
         out, rc = open(os.path.join(wd, "magic.log")).read(), 1
     n = _tagged(out, "ZR_MAGIC_DRC")
     whys = _tagged(out, "ZR_MAGIC_WHY")
-    made = all(os.path.exists(os.path.join(wd, TOP + e)) for e in (".gds", "_lvs.spice"))
+    made = all(os.path.exists(os.path.join(wd, top + e)) for e in (".gds", "_lvs.spice"))
     ok = rc == 0 and made and bool(n) and int(n[0]) == 0
-    return record("magic", ok=ok, rc=rc, seconds=round(time.time() - t0, 1),
+    return record(design, "magic", ok=ok, rc=rc, seconds=round(time.time() - t0, 1),
                   drc=int(n[0]) if n else None, why=whys)
 
 
@@ -198,26 +263,27 @@ def count_lyrdb(path):
     return text.count("<item>"), per
 
 
-def klayout():
-    wd = bdir()
-    gds, rep = TOP + ".gds", TOP + ".lyrdb"
-    if os.path.exists(os.path.join(wd, rep)):
-        os.remove(os.path.join(wd, rep))
-    cmd = ["klayout", "-b", "-r", KLAYOUT_DECK, "-rd", f"input={gds}", "-rd", f"top_cell={TOP}",
-           "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
+def klayout(design):
+    wd = bdir(design)
+    gds, rep = design.top + ".gds", design.top + ".lyrdb"
+    _rm(wd, rep)
+    cmd = ["klayout", "-b", "-r", KLAYOUT_DECK, "-rd", f"input={gds}", "-rd", f"top_cell={design.top}",
+           "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+           "-rd", f"thr={os.environ.get('ZR_THREADS', os.cpu_count() or 2)}"]
     rc, out, dt = _run(cmd, wd, "klayout.log")
     if not os.path.exists(os.path.join(wd, rep)):
-        return record("klayout", ok=False, rc=rc, seconds=round(dt, 1), items=None, per={})
+        return record(design, "klayout", ok=False, rc=rc, seconds=round(dt, 1), items=None, per={})
     n, per = count_lyrdb(os.path.join(wd, rep))
-    return record("klayout", ok=rc == 0 and n == 0, rc=rc, seconds=round(dt, 1), items=n, per=per)
+    return record(design, "klayout", ok=rc == 0 and n == 0, rc=rc, seconds=round(dt, 1), items=n, per=per)
 
 
 # ---------------------------------------------------------------- LVS
 def cell_source(c):
-    """The cell's definition for LVS: its schematic when one exists,
-    else (first release) its extracted netlist."""
+    """The cell's definition for LVS: its schematic."""
     cdl = os.path.join(ROOT, "schematics", c + ".cdl")
-    return cdl if os.path.exists(cdl) else os.path.join(view_dir(c), c + "_lvs.spice")
+    if not os.path.exists(cdl):
+        raise magic.ToolError(f"no schematic {os.path.relpath(cdl, ROOT)} for {c}")
+    return cdl
 
 
 def subckt_pins(path, cell):
@@ -234,51 +300,75 @@ def has_devices(path, cell):
     return bool(m and re.search(r"^\s*[XMxm]\S*\s", m.group(0).split("\n", 1)[1], re.M))
 
 
+NAME = r"(?:\\\S+|[A-Za-z_][\w$]*(?:\[\d+\])?)"
+
+
 def parse_verilog(path):
-    """Ports and instances of a flat structural Verilog module (named
-    connections only, as tests/cases/block is written)."""
+    """Ports and instances of a flat structural Verilog module with named
+    connections (ours and OpenROAD's write_verilog).  Escaped names lose
+    their backslash; a bus bit keeps its brackets."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", open(path).read(), flags=re.S)
     m = re.search(r"module\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)endmodule", text, re.S)
-    name, ports, body = m.group(1), [p.strip() for p in m.group(2).split(",")], m.group(3)
+    if not m:
+        raise magic.ToolError(f"{path}: no module")
+    name, ports, body = m.group(1), [p.strip() for p in m.group(2).split(",") if p.strip()], m.group(3)
+    if re.search(r"^\s*assign\b", body, re.M):
+        raise magic.ToolError(f"{path}: assign statements are not structural")
+    clean = lambda s: s.lstrip("\\").strip()
     insts = []
-    for im in re.finditer(r"(\w+)\s+(\w+)\s*\(((?:\s*\.\w+\s*\(\s*\w*\s*\)\s*,?)*)\s*\)\s*;", body):
-        conns = dict(re.findall(r"\.(\w+)\s*\(\s*(\w*)\s*\)", im.group(3)))
-        insts.append((im.group(1), im.group(2), conns))
-    return name, ports, insts
+    for im in re.finditer(rf"^\s*(\w+)\s+({NAME})\s*\(((?:\s*\.\w+\s*\(\s*(?:{NAME})?\s*\)\s*,?)*)\s*\)\s*;",
+                          body, re.M):
+        conns = {p: clean(n) for p, n in re.findall(rf"\.(\w+)\s*\(\s*({NAME})?\s*\)", im.group(3))}
+        insts.append((im.group(1), clean(im.group(2)), conns))
+    return name, [clean(p) for p in ports], insts
+
+
+def declared_ports(path):
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", open(path).read(), flags=re.S)
+    out = {}
+    for d, names in re.findall(r"^\s*(input|output)\s+([^;]+);", text, re.M):
+        for n in names.split(","):
+            out[n.strip().lstrip("\\").strip()] = d
+    return out
 
 
 def def_components(path):
     """(instance, master) of every component in a DEF."""
     text = open(path).read()
     sec = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, re.M | re.S).group(1)
-    return re.findall(r"^\s*-\s+(\S+)\s+(\S+)", sec, re.M)
+    return [(i.lstrip("\\"), m) for i, m in re.findall(r"^\s*-\s+(\S+)\s+(\S+)", sec, re.M)]
 
 
-def schematic_spice(wd):
-    """The block as SPICE: the Verilog's instances plus the decaps the flow
-    inserted (they hold devices), on the cells' own definitions."""
-    name, ports, insts = parse_verilog(VERILOG)
-    placed = def_components(os.path.join(wd, TOP + ".def"))
-    insts = insts + [(m, i, {}) for i, m in placed if m in DECAPS]
+def spice_name(n):
+    return n.replace("[", "_").replace("]", "_")
+
+
+def schematic_spice(design, wd):
+    """The routed block as SPICE: the routed netlist's instances plus the
+    decaps the flow inserted, on the cells' own schematics."""
+    src = routed_netlist(design)
+    name, ports, insts = parse_verilog(src)
+    placed = def_components(os.path.join(wd, design.top + ".def"))
+    have = {i for _, i, _ in insts}      # write_verilog keeps some physical cells
+    insts = insts + [(m, i, {}) for i, m in placed if m in DECAPS and i not in have]
     used = sorted({c for c, _, _ in insts} | set(DECAPS))
-    out = [f"* {name}: {os.path.relpath(VERILOG, ROOT)} with the flow's decaps"]
+    out = [f"* {name}: the routed netlist with the flow's decaps"]
     for c in used:
-        src = cell_source(c)
-        out.append(f"* {c} from {os.path.relpath(src, ROOT)}")
-        out.append(open(src).read())
-    out.append(f".subckt {name} {' '.join(ports)} VPWR VGND VPC PRE DIS BR")
+        out.append(f"* {c} from {os.path.relpath(cell_source(c), ROOT)}")
+        out.append(open(cell_source(c)).read())
+    out.append(f".subckt {name} {' '.join(spice_name(p) for p in ports)} {' '.join(PORT_SUPPLIES)}")
     for c, i, conns in insts:
         nets = []
         for p in subckt_pins(cell_source(c), c):
             n = conns.get(p) or SUPPLY.get(p)
             if not n:
                 raise magic.ToolError(f"{i} ({c}): pin {p} not connected")
-            nets.append(n)
-        out.append(f"X{i} {' '.join(nets)} {c}")
+            nets.append(spice_name(n))
+        out.append(f"X{spice_name(i)} {' '.join(nets)} {c}")
     out.append(".ends")
-    with open(os.path.join(wd, TOP + "_sch.spice"), "w") as f:
+    with open(os.path.join(wd, design.top + "_sch.spice"), "w") as f:
         f.write("\n".join(out) + "\n")
-    return TOP + "_sch.spice"
+    return design.top + "_sch.spice"
 
 
 def lvs_verdict(text, js):
@@ -293,103 +383,198 @@ def lvs_verdict(text, js):
     return "Circuits match uniquely." in final and not bad and clean
 
 
-def lvs():
-    wd = bdir()
-    sch = schematic_spice(wd)
+def netgen(wd, layout, schematic, top, out="lvs.txt", log="netgen.log"):
     ignore = [c for c in CELLS if not has_devices(cell_source(c), c)]
-    for f in ("lvs.txt", "lvs.json"):
-        if os.path.exists(os.path.join(wd, f)):
-            os.remove(os.path.join(wd, f))
     env = dict(os.environ, ZR_LVS_IGNORE=" ".join(ignore), ZR_NETGEN_SETUP=NETGEN_SETUP)
-    cmd = ["netgen", "-batch", "lvs", f"{TOP}_lvs.spice {TOP}", f"{sch} {TOP}",
-           os.path.join(TCL, "block_lvs_setup.tcl"), "lvs.txt", "-json"]
-    rc, out, dt = _run(cmd, wd, "netgen.log", env=env)
+    stem = os.path.splitext(out)[0]
+    _rm(wd, out, stem + ".json")
+    cmd = ["netgen", "-batch", "lvs", f"{layout} {top}", f"{schematic} {top}",
+           os.path.join(TCL, "block_lvs_setup.tcl"), out, "-json"]
+    rc, _, dt = _run(cmd, wd, log, env=env)
     try:
-        text = open(os.path.join(wd, "lvs.txt")).read()
-        js = json.load(open(os.path.join(wd, "lvs.json")))
+        text = open(os.path.join(wd, out)).read()
+        js = json.load(open(os.path.join(wd, stem + ".json")))
     except (FileNotFoundError, ValueError):
-        return record("lvs", ok=False, rc=rc, seconds=round(dt, 1), match=False, ignored=ignore)
-    match = lvs_verdict(text, js)
+        return False, rc, dt
+    return lvs_verdict(text, js), rc, dt
+
+
+def lvs(design):
+    wd = bdir(design)
+    sch = schematic_spice(design, wd)
+    match, rc, dt = netgen(wd, f"{design.top}_lvs.spice", sch, design.top)
     defs = {c: os.path.relpath(cell_source(c), ROOT) for c in CELLS}
-    return record("lvs", ok=match, rc=rc, seconds=round(dt, 1), match=match, ignored=ignore, cell_defs=defs)
+    return record(design, "lvs", ok=match, rc=rc, seconds=round(dt, 1), match=match, cell_defs=defs)
 
 
 # ---------------------------------------------------------------- STA
-def sta():
-    wd = bdir()
-    libs = [l for l in LIBS if os.path.exists(l)]
-    if len(libs) != len(LIBS):
-        return record("sta", ok=False, ran=False, reason="no Liberty yet: " +
-                      ", ".join(os.path.relpath(l, ROOT) for l in LIBS if l not in libs))
-    res = {}
-    ok = True
-    for lib in libs:
-        corner = os.path.basename(lib)[len("zaffre_rail__"):-len(".lib")]
+def sta(design):
+    """Both corners with the parasitics extracted from the routed layout; the
+    block must also keep every pin inside the Liberty's slew and capacitance
+    limits at each corner."""
+    wd = bdir(design)
+    lib = libs(design.kit)
+    missing = [p for p in list(lib.values()) + [routed_netlist(design), os.path.join(wd, design.top + ".spef")]
+               if not os.path.exists(p)]
+    if missing:
+        return record(design, "sta", ok=False, ran=False, reason="missing " + ", ".join(
+            os.path.relpath(p, ROOT) for p in missing))
+    res, ok = {}, True
+    for corner, path in lib.items():
         cfg = os.path.join(wd, f"sta_{corner}.tcl")
         with open(cfg, "w") as f:
-            f.write(f"set liberty {lib}\nset verilog {VERILOG}\nset top {TOP}\n"
-                    f"source {os.path.join(TCL, 'block_sta.tcl')}\n")
+            f.write(f"set liberty {path}\nset verilog {routed_netlist(design)}\nset top {design.top}\n"
+                    f"set spef {design.top}.spef\nsource {os.path.join(TCL, 'block_sta.tcl')}\n")
         rc, out, dt = _run(["sta", "-no_init", "-no_splash", "-exit", cfg], wd, f"sta_{corner}.log")
-        slack = _tagged(out, "ZR_WORST_SLACK")
-        err = [l for l in out.splitlines() if l.startswith("Error") or "[ERROR" in l]
-        # "No paths found" leaves an infinite slack: the Liberty timed nothing
-        good = (rc == 0 and not err and bool(slack) and "No paths found" not in out
-                and abs(float(slack[0])) < 1e6)
+        one = lambda tag: float(_tagged(out, tag)[0]) if _tagged(out, tag) else None
+        err = [l for l in out.splitlines() if l.startswith("Error") or "[ERROR" in l
+               or l.startswith("Warning")]
+        sec = re.search(r"^ZR_LIMITS_BEGIN$(.*?)^ZR_LIMITS_END$", out, re.M | re.S)
+        limits = sec.group(1).count("VIOLATED") if sec else None
+        arrival = one("ZR_WORST_ARRIVAL")
+        good = (rc == 0 and not err and arrival is not None and "No paths found" not in out
+                and 0 < arrival < 1e6 and limits == 0)
         ok &= good
-        res[corner] = dict(ok=good, rc=rc, seconds=round(dt, 1), errors=err[:5],
-                           worst_slack=float(slack[0]) if slack else None)
-    for c, v in res.items():
-        print(f"sta {c}: {'ok' if v['ok'] else 'FAIL'}  worst slack {v['worst_slack']} ns  {' '.join(v['errors'])}")
-    return record("sta", ok=ok, ran=True, corners=res)
+        res[corner] = dict(ok=good, rc=rc, seconds=round(dt, 1), errors=err[:5], worst_arrival=arrival,
+                           limit_violations=limits)
+    return record(design, "sta", ok=ok, ran=True, corners=res)
+
+
+# ---------------------------------------------------------------- gate-level simulation
+def cell_models(design):
+    if design.kit:
+        return [os.path.join(HD, "verilog", "primitives.v"), os.path.join(HD, "verilog", "sky130_fd_sc_hd.v")]
+    used = {c for c, _, _ in parse_verilog(routed_netlist(design))[2]}
+    return [os.path.join(ROOT, "cells", c, c + ".v") for c in sorted(used)]
+
+
+def testbench(design, netlist, nvec, seed=1):
+    """Random vectors on the RTL and on the routed netlist (renamed *_gl)
+    side by side; every output compared after each vector settles."""
+    _, ports, _ = parse_verilog(netlist)
+    dirs = declared_ports(netlist)
+    rtl_ports = declared_ports(design.rtl)
+    bus = {}
+    for p in ports:       # a port c5 of the netlist is bit 5 of the RTL's bus for prefix c
+        m = re.fullmatch(r"([a-z]+)(\d+)", p)
+        if not m or m.group(1) not in design.buses:
+            raise magic.ToolError(f"{design.name}: netlist port {p} has no RTL bus")
+        bus[p] = f"{design.buses[m.group(1)]}[{m.group(2)}]"
+    ins = [p for p in ports if dirs[p] == "input"]
+    outs = [p for p in ports if dirs[p] == "output"]
+    rtl_in = sorted({b.split("[")[0] for p, b in bus.items() if p in ins})
+    rtl_out = sorted({b.split("[")[0] for p, b in bus.items() if p in outs})
+    width = lambda n: sum(1 for b in bus.values() if b.startswith(n + "["))
+    L = ["`timescale 1ns/1ps", "module tb;"]
+    L += [f"  reg [{width(n) - 1}:0] {n};" for n in rtl_in]
+    L += [f"  wire [{width(n) - 1}:0] {n}, {n}_gl;" for n in rtl_out]
+    L.append(f"  {design.top} rtl ({', '.join(f'.{n}({n})' for n in rtl_in + rtl_out)});")
+    conns = [f".{p}({bus[p]})" for p in ins] + [f".{p}({bus[p].replace('[', '_gl[')})" for p in outs]
+    L.append(f"  {design.top}_gl dut ({', '.join(conns)});")
+    L += ["  integer k, bad;", f"  integer seed = {seed};", "  initial begin", "    bad = 0;"]
+    L.append(f"    for (k = 0; k < {nvec}; k = k + 1) begin")
+    for n in rtl_in:
+        words = (width(n) + 31) // 32
+        L.append(f"      {n} = {{{', '.join(['$random(seed)'] * words)}}};")
+    L.append("      #5;")
+    for n in rtl_out:
+        L.append(f"      if ({n} !== {n}_gl) begin bad = bad + 1; "
+                 f"if (bad < 5) $display(\"ZR_MISMATCH {n} %h %h\", {n}, {n}_gl); end")
+    L += ["    end", f"    $display(\"ZR_GATESIM %0d %0d\", {nvec}, bad);", "    $finish;", "  end",
+          "endmodule"]
+    return "\n".join(L) + "\n"
+
+
+def simulate(design, src, wd, tag="gatesim"):
+    """Compile and run the testbench of `src` against the RTL in wd."""
+    gl = os.path.join(wd, f"{tag}_netlist.v")
+    text, n = re.subn(rf"\bmodule\s+{design.top}\b", f"module {design.top}_gl", open(src).read(), count=1)
+    with open(gl, "w") as f:
+        f.write(text)
+    with open(os.path.join(wd, f"{tag}_tb.v"), "w") as f:
+        f.write(testbench(design, src, design.vectors))
+    defs = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"] if design.kit else []
+    rc, out, dt = _run(["iverilog", "-g2012", *defs, "-o", f"{tag}.vvp", f"{tag}_tb.v", gl, design.rtl,
+                        *cell_models(design)], wd, f"{tag}_iverilog.log")
+    if rc:
+        return dict(ok=False, ran=True, reason="iverilog failed", log=out[-2000:])
+    rc, out, dt2 = _run(["vvp", "-n", f"{tag}.vvp"], wd, f"{tag}.log")
+    res = _tagged(out, "ZR_GATESIM")
+    vec, bad = (int(x) for x in res[0].split()) if res else (0, None)
+    return dict(ok=rc == 0 and bad == 0 and vec == design.vectors, ran=True, vectors=vec,
+                mismatches=bad, seconds=round(dt + dt2, 1), first=_tagged(out, "ZR_MISMATCH"))
+
+
+def gatesim(design):
+    if not design.rtl:
+        return record(design, "gatesim", ok=True, ran=False, reason="no RTL")
+    return record(design, "gatesim", **simulate(design, routed_netlist(design), bdir(design)))
 
 
 # ---------------------------------------------------------------- summary
-def summary() -> bool:
-    r = load_results()
-    p, m, k, l, s = (r.get(x, {}) for x in ("pnr", "magic", "klayout", "lvs", "sta"))
-    print(f"block {TOP}  (build/block/)")
-    print(f"  pnr      {'ok ' if p.get('ok') else 'FAIL'}  cells {p.get('cells')}  area: logic "
-          f"{p.get('logic_area')} of {p.get('cell_area')} um2 placed  die {p.get('die')}  routing violations {p.get('violations')}"
-          f"  {p.get('seconds')} s")
-    print(f"  magic    {'ok ' if m.get('ok') else 'FAIL'}  DRC {m.get('drc')}  {m.get('seconds')} s")
-    for w in m.get("why", [])[:10]:
-        print(f"             {w}")
-    print(f"  klayout  {'ok ' if k.get('ok') else 'FAIL'}  items {k.get('items')}  {k.get('per') or ''}"
-          f"  {k.get('seconds')} s")
-    print(f"  lvs      {'ok ' if l.get('ok') else 'FAIL'}  match {l.get('match')}  {l.get('seconds')} s")
+def summary(design) -> bool:
+    r = load_results(design)
+    p, m, k, l, s, g = (r.get(x, {}) for x in ("pnr", "magic", "klayout", "lvs", "sta", "gatesim"))
+    ok = lambda x: "ok " if x.get("ok") else "FAIL"
+    print(f"block {design.name}  (build/block/{design.name}/)")
+    print(f"  pnr      {ok(p)}  cells {p.get('cells')} ({p.get('logic_cells')} logic)  area: logic "
+          f"{p.get('logic_area')} of {p.get('cell_area')} um2  die {p.get('die')}  wire {p.get('wirelength')} um"
+          f"  violations {p.get('violations')}  {p.get('seconds')} s")
+    steps = [p]
+    if not design.kit:
+        print(f"  magic    {ok(m)}  DRC {m.get('drc')}  {m.get('seconds')} s")
+        for w in m.get("why", [])[:10]:
+            print(f"             {w}")
+        print(f"  klayout  {ok(k)}  items {k.get('items')}  {k.get('per') or ''}  {k.get('seconds')} s")
+        print(f"  lvs      {ok(l)}  match {l.get('match')}  {l.get('seconds')} s")
+        steps += [m, k, l]
     if s.get("ran"):
         for c, v in s["corners"].items():
-            print(f"  sta {c:14s} {'ok ' if v['ok'] else 'FAIL'}  worst slack {v['worst_slack']} ns"
-                  f"  {' '.join(v['errors'])}")
+            print(f"  sta {c:14s} {ok(v)}  worst arrival {v['worst_arrival']} ns  limit violations "
+                  f"{v['limit_violations']}  {' '.join(v['errors'])}")
     else:
-        print(f"  sta      not run: {s.get('reason', 'run `make sta`')}")
-    steps = [p, m, k, l] + ([s] if s.get("ran") else [])
+        print(f"  sta      FAIL not run: {s.get('reason', '')}")
+    steps.append(s)
+    if g.get("ran"):
+        print(f"  gatesim  {ok(g)}  {g.get('vectors')} vectors, {g.get('mismatches')} mismatches")
+        steps.append(g)
     return all(x.get("ok") for x in steps)
 
 
-STEPS = {"pnr": pnr, "magic": magic_back, "klayout": klayout, "lvs": lvs, "sta": sta}
+STEPS = {"netlist": netlist, "pnr": pnr, "magic": magic_back, "klayout": klayout, "lvs": lvs,
+         "sta": sta, "gatesim": gatesim}
+KIT_STEPS = ["netlist", "pnr", "sta", "gatesim"]
+
+
+def run_all(design):
+    order = KIT_STEPS if design.kit else ["netlist", "pnr", "magic", "klayout", "lvs", "sta", "gatesim"]
+    for st in order:
+        if not STEPS[st](design)["ok"]:
+            print(f"block {design.name}: {st} failed, see build/block/{design.name}/")
+            return False
+    return True
 
 
 def main(argv):
-    todo = argv or ["all"]
-    for a in todo:
-        if a == "all":
-            # STA joins once the Liberty files exist (`make sta` insists on them)
-            steps = ["pnr", "magic", "klayout", "lvs"] + (["sta"] if all(map(os.path.exists, LIBS)) else [])
-            for st in steps:
-                if not STEPS[st]()["ok"]:
-                    print(f"block: {st} failed, see build/block/")
-                    break
-        elif a == "summary":
-            if not summary():
-                sys.exit(1)
-        elif a in STEPS:
-            r = STEPS[a]()
-            if not r["ok"]:
-                print(f"block: {a} failed{': ' + r['reason'] if r.get('reason') else ''}, see build/block/")
-                sys.exit(1)
-        else:
-            sys.exit(f"zaffre.flow.block: unknown step {a!r}; steps: {', '.join(STEPS)}, all, summary")
+    names = [a for a in argv if a in D.DESIGNS] or D.SIGNOFF
+    todo = [a for a in argv if a not in D.DESIGNS] or ["all", "summary"]
+    bad = [a for a in todo if a not in STEPS and a not in ("all", "summary")]
+    if bad:
+        sys.exit(f"zaffre.flow.block: unknown design or step {bad}; designs: {', '.join(D.DESIGNS)}; "
+                 f"steps: {', '.join(STEPS)}, all, summary")
+    failed = False
+    for name in names:
+        design = D.get(name)
+        for a in todo:
+            if a == "all":
+                run_all(design)
+            elif a == "summary":
+                failed |= not summary(design)
+            elif not STEPS[a](design)["ok"]:
+                print(f"block {name}: {a} failed, see build/block/{name}/")
+                failed = True
+    if failed:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

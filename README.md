@@ -27,7 +27,8 @@ iverilog on PATH and the kit in `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 | `zaffre/template.py` | the row: 16 x 0.34 um tracks, SITE `zr_site` 0.46 x 5.44, rails, met2 VPC/PRE/DIS |
 | `zaffre/draw.py`, `zaffre/cells.py` | drawing primitives, and one recipe per cell |
 | `zaffre/functions.py` | every cell's logic function |
-| `zaffre/flow/` | Magic views, DRC, margin check, LVS, LEF, block |
+| `zaffre/flow/` | Magic views, DRC, margin check, LVS, LEF, blocks (`block.py`, `designs.py`, `xornet.py`) |
+| `zaffre/techlef.py`, `lef/` | the block flow's tech LEF (the kit's rules, our routing plan) and our SITE |
 | `zaffre/char/` | ngspice benches and the Liberty writer |
 | `zaffre/energy/`, `zaffre/metrics.py`, `zaffre/study.py` | the 16-transition energy bench, NED/dE/NSD, the study report |
 | `cells/<cell>/` | every view of one cell side by side: `.mag`, `.lef`, `.v`, datasheet |
@@ -41,6 +42,18 @@ iverilog on PATH and the kit in `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 ## Make targets
 
 `cells` (regenerate `.mag`), `views` (GDS, LEF, LVS and R+C netlists in
-`build/views/`), `drc`, `margin`, `lvs`, `kitxor`, `lef`, `schematics`,
+`build/views/`), `drc`, `margin`, `lvs`, `kitxor`, `lef`, `techlef`, `schematics`,
 `char`, `lib`, `verilog`, `datasheets`, `energy`, `study`, `report`, `block`,
-`sta`, `test`, `bench`, `clean`.
+`sta`, `routing`, `test`, `bench`, `clean`.
+
+## Blocks
+
+`make block` places, routes and signs off every design of
+`zaffre/flow/designs.py`; `make block DESIGN=crc32_d64` one of them.  Each runs
+OpenROAD (placement, slew/capacitance repair at ss with our buffers, routing by
+the plan in `zaffre/template.py`, OpenRCX extraction), Magic DRC, the kit's
+KLayout deck, netgen LVS against the routed netlist, OpenSTA at tt and ss on the
+extracted parasitics and, where the design has RTL, Icarus gate-level simulation
+against it, all in `build/block/<design>/`.  `crc32_d64_hd` is the same design on
+the kit's cells, for comparison; `make routing` sweeps utilisation and writes
+`reports/routing.md`.

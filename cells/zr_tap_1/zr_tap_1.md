@@ -18,9 +18,9 @@ No logic function (physical cell).
 | VPWR | bidirectional | power | metal1 |
 | VPB | bidirectional | power | nwell |
 | VNB | bidirectional | ground | pwell |
-| DIS | input | clock | metal2 |
-| PRE | input | clock | metal2 |
-| BR | input | clock | metal2 |
+| DIS | bidirectional | ground | metal2 |
+| PRE | bidirectional | ground | metal2 |
+| BR | bidirectional | ground | metal2 |
 | VPC | bidirectional | power | metal2 |
 
 ## Characterisation
