@@ -13,8 +13,8 @@ nsenergy: views
 nssweep: views
 	OMP_NUM_THREADS=1 $(PY) -m zaffre.dualrail.nsbench --sweep --publish
 
-# the study reads the NSDDL cells' energies; the whole sweep includes theirs
-study: nsenergy
+# the study reads the NSDDL cells' energies, the datasheets their waveforms; the whole sweep includes theirs
+study datasheets: nsenergy
 sweep: nssweep
 
 # their timing for Liberty -> reports/nsddl/nschar_<corner>.json (committed); the convergence
