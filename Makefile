@@ -7,11 +7,18 @@ export PDK_ROOT ?= /opt/pdk
 JOBS  ?= $(shell nproc)
 
 .PHONY: all venv cells views drc lvs pex lib lef verilog datasheets block report test bench clean
-# The committed .mag views are regenerated first; everything else derives from them.
-all: cells
+# The committed views are regenerated in stages, each stage reading only what
+# the ones before it wrote: layouts, the tech LEF and the schematics; then GDS
+# and extraction (once: VIEWS_DONE); LEF; Liberty and Verilog (both read the
+# LEF's well pins); datasheets and reports (they read the Liberty).  A step
+# that reads another step's output in build/ has that step as a prerequisite,
+# so it also runs on its own on a fresh clone.  tests/test_build_order.py
+# checks both against what each step was measured to read.
+all: cells techlef schematics
 	$(MAKE) views
-	$(MAKE) lef lib verilog
-	$(MAKE) datasheets report report-blocks
+	$(MAKE) VIEWS_DONE=1 lef
+	$(MAKE) VIEWS_DONE=1 lib verilog
+	$(MAKE) VIEWS_DONE=1 datasheets report report-blocks
 
 venv: .venv/.done
 .venv/.done: requirements.txt

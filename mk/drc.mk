@@ -7,5 +7,5 @@ drc: venv
 margin: views
 	$(PY) -m zaffre.flow.margin
 
-kitxor: venv
+kitxor: views
 	$(PY) -m zaffre.flow.kitxor

@@ -457,7 +457,7 @@ def sta(design, period=None):
                if not os.path.exists(p)]
     if missing:
         return record(design, "sta", ok=False, ran=False, reason="missing " + ", ".join(
-            os.path.relpath(p, ROOT) for p in missing))
+            os.path.relpath(p, ROOT) for p in missing) + f" (route it first: make block DESIGN={design.name})")
     res, ok = {}, True
     for corner, path in lib.items():
         stem = f"sta_{corner}" + ("" if period is None else "_whatif")
