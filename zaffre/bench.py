@@ -11,7 +11,7 @@ import time
 from .gen import ROOT
 
 # lib simulates (char) and report simulates (energy): each ngspice run once
-STEPS = ["cells", "views", "lef", "drc", "margin", "lvs", "kitxor", "lib", "verilog",
+STEPS = ["cells", "techlef", "schematics", "views", "lef", "drc", "margin", "lvs", "kitxor", "lib", "verilog",
          "datasheets", "report", "block", "test"]
 
 

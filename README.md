@@ -8,11 +8,21 @@ product; the issues say what is being built.
 ## Two commands
 
 ```
-make        # build: regenerate every cell's layout, derive GDS/LEF/netlists,
-            # characterize at tt and ss into Liberty, Verilog models,
-            # datasheets and the report
+make        # build: regenerate every cell's layout, the tech LEF and the
+            # schematics, derive GDS/LEF/netlists, characterize at tt and ss
+            # into Liberty, Verilog models, datasheets and the reports
 make test   # sign-off: DRC, LVS, margin, simulation, Liberty, block P&R
 ```
+
+`make` runs in stages (`make -n` lists them): layouts, tech LEF and
+schematics; GDS and extraction; LEF; Liberty and Verilog; datasheets and the
+reports.  Every step runs after each step whose output it reads, and a target
+run alone first runs the steps whose `build/` output it reads
+(`tests/test_build_order.py`, against a strace of what each step of a
+fresh-clone `make` opened; it also checks the order under make's `--shuffle`).
+`make` does not re-run the power-clock sweeps (`make sweep`) or the convergence
+studies: the study and the datasheets read their committed results.  CI runs
+`make test`, not `make`: a fresh-clone `make` takes most of an hour.
 
 Each sets up `.venv` (Python 3.11, pinned in `requirements.txt`) on first use.
 The machine needs magic, netgen, ngspice, klayout, openroad, sta, xschem and
@@ -59,7 +69,7 @@ ends), `pcenergy` (and publish the clocked cells' energies), `clocked` (their
 timing for Liberty; `make test` runs it for the 2N-2N2P cells and reads the
 SyAL/CSSAL cells' results back from `reports/clocked/`, which `clocked-all`,
 run by `make lib`, writes) and `sweep` (the whole 1-450 MHz power-clock sweep, slow,
-not part of `make test`; publishes `reports/sweep/`).  `libcheck` re-simulates
+part of neither `make` nor `make test`; publishes `reports/sweep/`).  `libcheck` re-simulates
 every arc of `lib/*.lib` on its own bench and fails on any table point more
 than 5 % off (`build/libcheck/<corner>.json`; part of `make test`).  For the
 NSDDL cells: `nsbench` (the three-phase PRE/DIS bench at tt and ss, part of
