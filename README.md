@@ -22,7 +22,10 @@ run alone first runs the steps whose `build/` output it reads
 fresh-clone `make` opened; it also checks the order under make's `--shuffle`).
 `make` does not re-run the power-clock sweeps (`make sweep`) or the convergence
 studies: the study and the datasheets read their committed results.  CI runs
-`make test`, not `make`: a fresh-clone `make` takes most of an hour.
+`make test`, not `make`: a fresh-clone `make` (of 9e250fd, 8 cores, with a
+`make test` running beside it for 17 of its minutes) took 53 min and exited
+0, leaving every committed file as it was but the runtime columns of
+`reports/blocks.md`.
 
 Each sets up `.venv` (Python 3.11, pinned in `requirements.txt`) on first use.
 The machine needs magic, netgen, ngspice, klayout, openroad, sta, xschem and
