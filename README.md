@@ -25,7 +25,8 @@ studies: the study and the datasheets read their committed results.  CI runs
 `make test`, not `make`: a fresh-clone `make` (of 9e250fd, 8 cores, with a
 `make test` running beside it for 17 of its minutes) took 53 min and exited
 0, leaving every committed file as it was but the runtime columns of
-`reports/blocks.md`.
+`reports/blocks.md`; `make -j4` of 59d77e3 on a fresh clone took 40 min with
+the same outcome.
 
 Each sets up `.venv` (Python 3.11, pinned in `requirements.txt`) on first use.
 The machine needs magic, netgen, ngspice, klayout, openroad, sta, xschem and
