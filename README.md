@@ -20,8 +20,10 @@ reports.  Every step runs after each step whose output it reads, and a target
 run alone first runs the steps whose `build/` output it reads
 (`tests/test_build_order.py`, against a strace of what each step of a
 fresh-clone `make` opened; it also checks the order under make's `--shuffle`).
-`make` does not re-run the power-clock sweeps (`make sweep`) or the convergence
-studies: the study and the datasheets read their committed results.  CI runs
+`make` does not re-run the power-clock sweeps (`make sweep`; the study and the
+datasheets read the committed `reports/sweep/`) or the time-step convergence
+checks (`make convergence`, `make nschar-convergence`; nothing in `make` reads
+their reports).  CI runs
 `make test`, not `make`: a fresh-clone `make` (of 9e250fd, 8 cores, with a
 `make test` running beside it for 17 of its minutes) took 53 min and exited
 0, leaving every committed file as it was but the runtime columns of
